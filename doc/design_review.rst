@@ -1,0 +1,119 @@
+Design review
+=============
+
+Ectal's latches keep their state in DICE and Iso-DICE storage, and the Rust core lays every cell out from its hand-written netlist on our 12-track template. The plan in "Ectal architecture" was reviewed twice before any latch was built. This page is our record of both reviews, with the test or run that covers each finding and where it stands.
+
+So far we build the layout path and three simple cells, ectal_inv_1, ectal_tap and ectal_fill_1. Where a covering test belongs to a part that is not built yet, an ``unbuilt:`` row stands in signoff/pending until that part lands, and the part's description carries the rule given here.
+
+First review
+------------
+
+The findings are those of the plan's "Design review" document. We rate a finding high where a cell would fail signoff or lose its data, medium where a check or a run could not do its job, and low where only a figure or a cross-check suffers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 26 7 24 23
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - R1
+     - The device regions break the implant and poly end-cap rules.
+     - With the first pSD edges and regions, an n-channel gate sat 0.09 um from pSD (pSD.j, pSD.d) and pSD covered p-channel Activ by only 0.03 um (pSD.c, pSD.i).
+     - high
+     - pSD now ends 0.03 um beyond each ring's Activ and the regions moved inwards, as the template in "Ectal architecture" gives them. The template check covers pSD.c, pSD.d, pSD.i, pSD.j and Gat.c with Gat.d.
+     - Built. The template check in the Rust core has a test just past each of these rules, and signoff's drc and abutment run on ectal_inv_1, ectal_tap and ectal_fill_1. Each later cell gets the same two checks when it is built.
+   * - R2
+     - Iso-DICE corrupts q1 at the closing edge.
+     - With one clock pair and D = 0, CLKB rises before CLK falls. mn3 passes the rising CLKB into w4 and mnck, still on, passes it to q1, which is lifted to 0.33 to 0.46 V at tt.
+     - high
+     - GATE drives a chain of four inverters in the cell. mpck and mnck take the early pair (CLK, CLKB), while the sources of mp3 and mn3 and the w3 and w4 feedback take the late pair (CLKd, CLKBd).
+     - The Iso-DICE cell. Its schematic bench checks the closing edge for both stored values at both corners before layout, and signoff's logic check runs on the extracted cell. Row ``unbuilt:isodice:closing_edge_bench``.
+   * - R3
+     - q1 of the Iso-DICE latch is dynamic while the latch is closed.
+     - Both off isolation devices leak q1 towards w3 and w4, which hold its inverse. A stored 0 is lost within the 1 ms hold and q1 upsets at a few fC.
+     - high
+     - None in ectal_isodice_1, because it is the paper's circuit with only the edge ordering added. We measure and list the misses, and a statically held variant is studied as a separate cell.
+     - The hardening study. hold_isodice, hold_isodff, qcrit_isodice and qcrit_isodff stand in signoff/pending with their measured values. Row ``unbuilt:study:isodice_q1``.
+   * - R4
+     - The strike run does not catch the mpck-cut fault.
+     - With D held from time 0 the cut cell starts with Q = 1 from its operating point, so w3 and w4 strikes upset neither the clean nor the cut cell.
+     - medium
+     - Every strike run writes the opposite value first. The fault has two entries, one failing lvs and one failing spec:isodice_w3w4.
+     - The Iso-DICE cell for the lvs entry and the hardening study for the strike entry. Row ``unbuilt:faults:mpck_cut``.
+   * - R5
+     - The hand check of critical charge cannot hold.
+     - For n1 of ectal_dlat_1, C VDD/2 gives 2.7 fC while the strike needs 8.2 to 12.5 fC, because the feedback restores the node during the strike.
+     - low
+     - A second simulation strikes the same node with an independently written piecewise-linear pulse of the same charge and must agree within 10%.
+     - The hardening study, in its unit test. Row ``unbuilt:study:qcrit_second_strike``.
+   * - R6
+     - The simulation budget was too low.
+     - The plan gave the study 15 core-minutes. Its fixed run counts at a 1 to 2 ps step need about 60, and CI would pass 60 minutes on 2 cores.
+     - high
+     - The budget is run counts times measured run times, as "Ectal architecture", Build, CI and budgets sets it out. There is no fixed small step, characterisation takes signoff's simulator options, the study takes ngspice's defaults after one comparison, and each job runs in one session with warm-started searches.
+     - CI budget. The first sequential-cell issue measures run times on extracted netlists, and CI prints the time of each step. Row ``unbuilt:budget:run_times``.
+   * - R7
+     - The 1 ms hold runs cannot finish with a strike run's step.
+     - At a 1.86 ps step a 1 ms run takes 5.4e8 steps, about 41 hours.
+     - medium
+     - The hold benches have their own time control, a 1 us step over 1 ms with the write edges as breakpoints.
+     - The hardening study, in the hold benches. Row ``unbuilt:study:hold_benches``. Our hold runs below use this control.
+   * - R8
+     - Faults rerun whole benches on one core at the end of the run.
+     - The mpck strike fault would rerun seu_isodice at both corners, which takes 10 to 14 minutes.
+     - medium
+     - Two-node cases have their own pair benches of four runs, and each fault rebuilds only its cell.
+     - CI budget, in the time of the faults check. Row ``unbuilt:budget:faults_time``.
+   * - R9
+     - POF cannot rank the hardened cells.
+     - The draws stop at 20 fC, so every cell whose nodes meet the target reads POF = 0.
+     - low
+     - POF stays as the paper's figure, and the hardened cells are ranked by qcrit_min_fC.
+     - Characterisation, in the datasheets and the comparison with the kit's cells. Row ``unbuilt:characterisation:ranking``.
+   * - R10
+     - Row ends break the well and implant enclosure of the rings.
+     - A DRC run of the template prototype failed NW.e and pSD.c1 at both ends of every row while NWell and pSD ended at the cell sides.
+     - high
+     - NWell and pSD reach past each cell side by NW.e and pSD.c1 (template key side_overhang).
+     - Built. signoff's drc and abutment run on ectal_inv_1, ectal_tap and ectal_fill_1.
+
+Second review
+-------------
+
+The second review filed three cases against the latches. We ran the shortest schematic simulation that would show each one (see Schematic runs). The figures below come from the decks named with them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 10 32
+
+   * - case
+     - what the simulation showed
+     - held
+     - status
+   * - Case 1. The floating q1 of the Iso-DICE cells can never meet hold_isodice, qcrit_isodice, hold_isodff and qcrit_isodff.
+     - hold_isodice_tt loses a stored 0 after 461 us with q1 at 0.66 V at 1 ms, and keeps a stored 1 with q1 sagging to 0.65 V. hold_isodice_ss loses a stored 0 after 36 us and keeps a stored 1 at 0.72 V. qcrit_isodice_q1_tt upsets Q with 4.2 fC on q1 for a stored 1 and 4.8 fC for a stored 0.
+     - Yes, for ectal_isodice_1. We did not simulate the flip-flop, whose latches have the same q1.
+     - Already handled, as R3. The plan builds the paper's circuit and keeps these four rows listed with their measured values. The statically held netlist that the case suggests is the separate variant cell, not ectal_isodice_1.
+   * - Case 2. Iso-DICE outputs glitch at every opening edge, even when the data has not changed.
+     - opening_isodice_tt with D unchanged pulls q1 down to 0.57 V from a stored 1 and up to 0.61 V from a stored 0 until CLKd and CLKBd move. Q stays at 1.19 V and 0.002 V, so it moves by 12 mV at most. The same runs move q1 by less than 0.06 V at the closing edge.
+     - In part. q1 is pulled to mid-rail as the case says, but Q does not glitch at these sizes.
+     - Not built yet, in the Iso-DICE cell. Its schematic bench checks the opening edge with D unchanged beside the closing edge, for both stored values at both corners, and again on the extracted cell. Q must stay within a tenth of VDD of its rail. We keep the single four-inverter chain while this holds, and move mpck and mnck to a non-overlapping pair only if it fails. Row ``unbuilt:isodice:opening_edge_bench``.
+   * - Case 3. The spacing rule omits neighbouring DICE nodes.
+     - pair_dice_tt in the stated state (q0 = q2 = 0, q1 = q3 = 1) upsets on q0 with q1 at 20 fC and at 10 fC, and on q0 with q2 at 20 fC but not at 10 fC. No single 20 fC strike upsets. Over both stored values every neighbour pair upsets at 10 fC for one of them, while q0 q2 and q1 q3 do not upset at 10 fC.
+     - Yes.
+     - Not built yet, in ectal_dice_1. Its sensitive pairs are all six pairs of q0 to q3, so the placement keeps sensitive_spacing between every two of them and spacing_ectal_dice_1_um covers all six. A neighbour pair holds opposite values, so one particle upsets it only through the p-channel drain of one node and the n-channel drain of the other, and the constraint may be limited to those diffusions. The Iso-DICE cells get the same two-node run on their storage nodes before their pair lists are fixed. Row ``unbuilt:dice:neighbour_pairs``.
+
+Schematic runs
+--------------
+
+The decks and netlists are in tests/cases/review2, and ``tests/cases/review2/run.sh`` runs each deck in its own folder under build/review2 and prints its figures as "deck.name = value". The whole set takes about 45 s on one thread.
+
+The netlists follow the device tables of "Ectal architecture", The DICE latch and The Iso-DICE latch, with the kit's sg13_lv_nmos and sg13_lv_pmos. Every device has the same plain size, nmos w 0.50 l 0.13 and pmos w 0.74 l 0.13, the clock chain and the output buffer included. Q drives a 2 fF load that stands in for one gate.
+
+Strikes follow "Ectal architecture", Hardening study. Each is a double-exponential current between the node and VSS with tau_a 50 ps and tau_b 15 ps, signed to drive the node away from its stored value. A run writes the opposite value first and then the value under test, GATE falls at 2.5 ns and the strike starts 1 ns later. Q on the wrong side of VDD/2 at any time in the 3 ns after the strike starts is an upset. The strike sources name the node inside the cell instance (x1.q1), which ngspice 45 accepts on the schematic. The q1 search bisects 0 to 40 fC in eight steps, so its result is within 0.16 fC.
+
+The hold runs keep GATE low and D at the stored value for 1 ms with a 1 us step. They use gear integration, because the trapezoidal rule stops with a time step too small once a stored 0 drifts past the buffer threshold. One comparison with a 0.1 us step put the tt loss of a stored 0 within 1% of the 1 us figure.

@@ -1,0 +1,34 @@
+VERSION 5.8 ; 
+BUSBITCHARS "[]" ; 
+DIVIDERCHAR "/" ; 
+UNITS 
+    DATABASE MICRONS 1000 ; 
+END UNITS 
+MACRO ectal_fill_1 ; 
+    CLASS CORE  ;
+    FOREIGN ectal_fill_1 0 0 ;
+    ORIGIN 0 0 ;
+    SIZE 0.48 BY 5.04 ;
+    SYMMETRY X Y ;
+    SITE ectal_site ;
+    PIN VDD 
+        DIRECTION INOUT ; 
+        USE POWER ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 4.82 0.48 5.26 ; 
+        END 
+    END VDD 
+    PIN VSS 
+        DIRECTION INOUT ; 
+        USE GROUND ; 
+        SHAPE ABUTMENT ; 
+        PORT 
+            LAYER Metal1 ;
+                RECT 0 -0.22 0.48 0.22 ; 
+        END 
+    END VSS 
+END ectal_fill_1 
+END LIBRARY 
+

@@ -1,0 +1,184 @@
+//! One cell from its netlist, description and the template: placement, routing and shapes.
+
+use crate::devices::{self, Devices};
+use crate::dims::Dims;
+use crate::geom::{Rect, Shapes};
+use crate::netlist::{CellFile, Channel, Netlist};
+use crate::place::{self, Placement};
+use crate::route::{self, Fixed, Layer, Routed};
+use crate::solver::Solver;
+use crate::template::Template;
+
+pub struct Built {
+    pub name: String,
+    pub width: i64,
+    pub shapes: Shapes,
+    pub netlist: Netlist,
+    pub placement: Option<Placement>,
+    pub routed: Option<Routed>,
+}
+
+pub fn build(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<Built, String> {
+    cell.check_against(&netlist)?;
+    match cell.kind.as_str() {
+        "tap" | "fill" => {
+            if !netlist.devices.is_empty() {
+                return Err(format!("{}: a {} cell has no devices", netlist.name, cell.kind));
+            }
+            let width = cell.sites.unwrap() * template.site_width;
+            let mut shapes = Shapes::default();
+            frame(&mut shapes, width, cell.kind != "tap", template, dims);
+            if cell.kind == "tap" {
+                tap_fills(&mut shapes, width, template, dims);
+            }
+            Ok(Built { name: netlist.name.clone(), width, shapes, netlist, placement: None, routed: None })
+        }
+        _ => logic(netlist, cell, template, dims, solver),
+    }
+}
+
+fn logic(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<Built, String> {
+    let name = netlist.name.clone();
+    let columns = place::columns(&netlist, template, dims)?;
+    let placement = place::place(&name, &columns, cell, template, dims, solver)?;
+    let width = placement.width;
+    let devices = devices::build(&placement, &netlist, template, dims)?;
+    let mut shapes = Shapes::default();
+    frame(&mut shapes, width, true, template, dims);
+    let fixed = draw_devices(&mut shapes, &devices, width, template, dims)?;
+    let routed = route::route(&name, &netlist, &devices, &fixed, width, template, dims, solver)?;
+    for (layer, rect, net) in &routed.shapes {
+        let name = match layer {
+            Layer::Poly => "gatpoly_drw",
+            Layer::Cont => "cont_drw",
+            Layer::Metal1 => "metal1_drw",
+            Layer::Via1 => "via1_drw",
+            Layer::Metal2 => "metal2_drw",
+        };
+        shapes.add(name, *rect, Some(net));
+    }
+    // pins and storage labels
+    for port in netlist.signal_ports() {
+        let &(_, x, y) = routed
+            .access
+            .iter()
+            .find(|a| a.0 == port)
+            .ok_or_else(|| format!("{name}: pin {port} has no access point"))?;
+        shapes.label("metal1_text", &port, x, y);
+    }
+    for node in &cell.storage {
+        let (rect, _) = shapes
+            .on("metal1_drw")
+            .find(|(_, net)| net.as_deref() == Some(node))
+            .ok_or_else(|| format!("{name}: storage node {node} has no Metal1"))?;
+        let (x, y) = ((rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2);
+        shapes.label("metal1_text", node, x, y);
+    }
+    let pins: Vec<(Rect, Option<String>)> = shapes
+        .on("metal1_drw")
+        .filter(|(_, net)| net.as_ref().is_some_and(|n| netlist.ports.contains(n)))
+        .cloned()
+        .collect();
+    for (rect, net) in pins {
+        shapes.add("metal1_pin", rect, net.as_deref());
+    }
+    shapes.normalise();
+    Ok(Built { name, width, shapes, netlist, placement: Some(placement), routed: Some(routed) })
+}
+
+/// Rails, guard rings with their contacts, wells, implants and the boundary.
+fn frame(shapes: &mut Shapes, width: i64, p_region_psd: bool, template: &Template, dims: &Dims) {
+    let h = template.height;
+    let rail = template.rail_width / 2;
+    shapes.add("metal1_drw", Rect::new(0, -rail, width, rail), Some("VSS"));
+    shapes.add("metal1_drw", Rect::new(0, h - rail, width, h + rail), Some("VDD"));
+    shapes.add("metal1_pin", Rect::new(0, -rail, width, rail), Some("VSS"));
+    shapes.add("metal1_pin", Rect::new(0, h - rail, width, h + rail), Some("VDD"));
+    shapes.label("metal1_text", "VSS", width / 2, 0);
+    shapes.label("metal1_text", "VDD", width / 2, h);
+    let ptap = template.ptap_ring();
+    let ntap = template.ntap_ring();
+    shapes.add("activ_drw", Rect::new(0, ptap.0, width, ptap.1), None);
+    shapes.add("activ_drw", Rect::new(0, ntap.0, width, ntap.1), None);
+    let mut x = template.site_width / 2;
+    while x < width {
+        shapes.add("cont_drw", Rect::centred(x, 0, dims.cnt, dims.cnt), None);
+        shapes.add("cont_drw", Rect::centred(x, h, dims.cnt, dims.cnt), None);
+        x += template.site_width;
+    }
+    let over = template.overhang_psd;
+    shapes.add("psd_drw", Rect::new(-over, template.psd_ring.0, width + over, template.psd_ring.1), None);
+    if p_region_psd {
+        let over = template.overhang_psd_p;
+        shapes.add("psd_drw", Rect::new(-over, template.psd_p.0, width + over, template.psd_p.1), None);
+    }
+    let well = template.overhang_nwell;
+    shapes.add("nwell_drw", Rect::new(-well, template.nwell_edge, width + well, template.nwell_top), None);
+    shapes.add("prboundary_drw", Rect::new(0, 0, width, h), None);
+}
+
+/// Full-height ties of the tap cell: ptap1 over the n-channel region, ntap1 over the p-channel region.
+fn tap_fills(shapes: &mut Shapes, width: i64, template: &Template, dims: &Dims) {
+    let inset = template.site_width / 2;
+    let (x0, x1) = (inset, width - inset);
+    let ptap = Rect::new(x0, 0, x1, template.n_region.1);
+    let ntap = Rect::new(x0, template.p_region.0, x1, template.height);
+    shapes.add("activ_drw", ptap, None);
+    shapes.add("activ_drw", ntap, None);
+    let over = template.overhang_psd;
+    shapes.add("psd_drw", Rect::new(x0 - over, 0, x1 + over, template.n_region.1 + over), None);
+    let x = width / 2;
+    for (rect, net, rail_y) in [(ptap, "VSS", 0), (ntap, "VDD", template.height)] {
+        let room = rect.y1.min(template.height - template.rail_width / 2) - rect.y0.max(template.rail_width / 2);
+        let pitch = dims.cnt + dims.cnt_space;
+        let count = (room - 2 * dims.activ_over_cnt + dims.cnt_space) / pitch;
+        let first = rect.y0.max(template.rail_width / 2) + dims.activ_over_cnt;
+        let mut top = rail_y;
+        let mut bottom = rail_y;
+        for i in 0..count {
+            let c = Rect::new(x - dims.cnt / 2, first + i * pitch, x + dims.cnt / 2, first + i * pitch + dims.cnt);
+            top = top.max(c.y1 + dims.m1_endcap);
+            bottom = bottom.min(c.y0 - dims.m1_endcap);
+            shapes.add("cont_drw", c, None);
+        }
+        let half = dims.stack_width() / 2;
+        shapes.add("metal1_drw", Rect::new(x - half, bottom, x + half, top), Some(net));
+        shapes.add("metal1_pin", Rect::new(x - half, bottom, x + half, top), Some(net));
+    }
+}
+
+/// Activ, gates, contact stacks and supply straps; returns the fixed Metal1 for routing.
+fn draw_devices(shapes: &mut Shapes, devices: &Devices, width: i64, template: &Template, dims: &Dims) -> Result<Fixed, String> {
+    let mut fixed = Fixed { metal1: Vec::new() };
+    let h = template.height;
+    let rail = template.rail_width / 2;
+    fixed.metal1.push((Rect::new(0, -rail, width, rail), "VSS".into()));
+    fixed.metal1.push((Rect::new(0, h - rail, width, h + rail), "VDD".into()));
+    for (_, rect) in &devices.activ {
+        shapes.add("activ_drw", *rect, None);
+    }
+    for gate in &devices.gates {
+        shapes.add("gatpoly_drw", gate.rect, Some(&gate.net));
+    }
+    for d in &devices.diffusions {
+        for c in &d.contacts {
+            shapes.add("cont_drw", *c, None);
+        }
+        let Some(stack) = d.stack else { continue };
+        shapes.add("metal1_drw", stack, Some(&d.net));
+        fixed.metal1.push((stack, d.net.clone()));
+        if let Some(channel) = route::channel_of_supply(&d.net) {
+            if channel != d.channel {
+                return Err(format!("{} reaches a {:?}-channel diffusion at x {} nm, away from its rail", d.net, d.channel, d.x));
+            }
+            let strap = match channel {
+                Channel::N => Rect::new(stack.x0, 0, stack.x1, stack.y1),
+                Channel::P => Rect::new(stack.x0, stack.y0, stack.x1, h),
+            };
+            shapes.add("metal1_drw", strap, Some(&d.net));
+            shapes.add("metal1_pin", strap, Some(&d.net));
+            fixed.metal1.push((strap, d.net.clone()));
+        }
+    }
+    Ok(fixed)
+}

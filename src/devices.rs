@@ -1,0 +1,153 @@
+//! Activ, poly and contact stacks of a placed cell.
+
+use crate::dims::Dims;
+use crate::geom::Rect;
+use crate::netlist::{Channel, Netlist};
+use crate::place::{finger_span, sides, Placement, CHANNELS};
+use crate::template::Template;
+use std::collections::BTreeMap;
+
+#[derive(Debug, Clone)]
+pub struct GateLine {
+    pub net: String,
+    pub x: i64,
+    pub half: i64,
+    pub rect: Rect,
+}
+
+#[derive(Debug, Clone)]
+pub struct DiffusionColumn {
+    pub channel: Channel,
+    pub x: i64,
+    pub net: String,
+    pub shared: bool,
+    pub contacts: Vec<Rect>,
+    /// Metal1 over the contacts, reaching the nearest track
+    pub stack: Option<Rect>,
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Devices {
+    pub activ: Vec<(Channel, Rect)>,
+    pub gates: Vec<GateLine>,
+    pub diffusions: Vec<DiffusionColumn>,
+}
+
+pub fn build(placement: &Placement, netlist: &Netlist, template: &Template, dims: &Dims) -> Result<Devices, String> {
+    let mut out = Devices::default();
+    let placed = &placement.placed;
+    let gate_nets: Vec<&str> = placed.iter().map(|p| p.column.gate.as_str()).collect();
+    let mut raw: Vec<(Channel, i64, String, bool, (i64, i64))> = Vec::new();
+    for (k, p) in placed.iter().enumerate() {
+        let half = p.column.half_gate();
+        let mut bottom = i64::MAX;
+        let mut top = i64::MIN;
+        for channel in CHANNELS {
+            let Some(f) = p.column.finger(channel) else { continue };
+            let (left, right) = sides(f, p.flipped);
+            let span = finger_span(template, channel, f.w);
+            bottom = bottom.min(span.0 - dims.end_cap);
+            top = top.max(span.1 + dims.end_cap);
+            let prev = k.checked_sub(1).map(|j| &placed[j]).and_then(|q| {
+                q.column.finger(channel).filter(|g| sides(g, q.flipped).1 == left).map(|g| (q, g))
+            });
+            let next = placed.get(k + 1).and_then(|q| {
+                q.column.finger(channel).filter(|g| sides(g, q.flipped).0 == right).map(|g| (q, g))
+            });
+            let x0 = match prev {
+                Some((q, _)) => (q.x + p.x) / 2,
+                None => p.x - dims.activ_end(half),
+            };
+            let x1 = match next {
+                Some((q, _)) => (q.x + p.x) / 2,
+                None => p.x + dims.activ_end(half),
+            };
+            out.activ.push((channel, Rect::new(x0, span.0, x1, span.1)));
+            if prev.is_none() {
+                raw.push((channel, p.x - dims.contact_offset(half), left.to_string(), false, span));
+            }
+            match next {
+                Some((q, g)) => {
+                    let other = finger_span(template, channel, g.w);
+                    let overlap = (span.0.max(other.0), span.1.min(other.1));
+                    raw.push((channel, (q.x + p.x) / 2, right.to_string(), true, overlap));
+                }
+                None => raw.push((channel, p.x + dims.contact_offset(half), right.to_string(), false, span)),
+            }
+        }
+        out.gates.push(GateLine {
+            net: p.column.gate.clone(),
+            x: p.x,
+            half,
+            rect: Rect::new(p.x - half, bottom, p.x + half, top),
+        });
+    }
+    let mut columns_of: BTreeMap<&str, usize> = BTreeMap::new();
+    for r in &raw {
+        *columns_of.entry(r.2.as_str()).or_insert(0) += 1;
+    }
+    for (channel, x, net, shared, span) in &raw {
+        let internal = *shared
+            && columns_of[net.as_str()] == 1
+            && !netlist.ports.contains(net)
+            && !gate_nets.contains(&net.as_str());
+        let mut column = DiffusionColumn {
+            channel: *channel,
+            x: *x,
+            net: net.clone(),
+            shared: *shared,
+            contacts: Vec::new(),
+            stack: None,
+        };
+        if !internal {
+            column.contacts = contacts(*x, *span, dims)
+                .ok_or_else(|| format!("{}: diffusion of {net} at x {x} nm is too narrow for a contact", netlist.name))?;
+            column.stack = Some(stack(&column.contacts, *channel, template, dims)?);
+        }
+        out.diffusions.push(column);
+    }
+    Ok(out)
+}
+
+/// A centred column of contacts inside the Activ span.
+fn contacts(x: i64, span: (i64, i64), dims: &Dims) -> Option<Vec<Rect>> {
+    let room = span.1 - span.0 - 2 * dims.activ_over_cnt;
+    let pitch = dims.cnt + dims.cnt_space;
+    let count = (room + dims.cnt_space) / pitch;
+    if count < 1 {
+        return None;
+    }
+    let used = count * pitch - dims.cnt_space;
+    let first = span.0 + dims.activ_over_cnt + (room - used) / 2 / dims.grid * dims.grid;
+    Some(
+        (0..count)
+            .map(|i| {
+                let y = first + i * pitch;
+                Rect::new(x - dims.cnt / 2, y, x + dims.cnt / 2, y + dims.cnt)
+            })
+            .collect(),
+    )
+}
+
+/// Metal1 over a contact column, stretched to the nearest track towards the middle of the cell.
+fn stack(contacts: &[Rect], channel: Channel, template: &Template, dims: &Dims) -> Result<Rect, String> {
+    let first = contacts.first().unwrap();
+    let last = contacts.last().unwrap();
+    let half = dims.stack_width() / 2;
+    let mut y0 = first.y0 - dims.m1_endcap;
+    let mut y1 = last.y1 + dims.m1_endcap;
+    let wire = (dims.via + 2 * dims.m1_over_via).max(dims.m1_width) / 2;
+    if !template.m1_tracks.iter().any(|&t| y0 <= t && t <= y1) {
+        match channel {
+            Channel::N => {
+                let t = template.m1_tracks.iter().find(|&&t| t > y1).ok_or("no track above an n-channel stack")?;
+                y1 = t + wire;
+            }
+            Channel::P => {
+                let t = template.m1_tracks.iter().rev().find(|&&t| t < y0).ok_or("no track below a p-channel stack")?;
+                y0 = t - wire;
+            }
+        }
+    }
+    Ok(Rect::new(first.x0 + first.width() / 2 - half, y0, first.x0 + first.width() / 2 + half, y1))
+}

@@ -1,0 +1,114 @@
+//! Rectangles in nm and the shapes of one cell.
+
+use std::collections::BTreeMap;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Rect {
+    pub x0: i64,
+    pub y0: i64,
+    pub x1: i64,
+    pub y1: i64,
+}
+
+impl Rect {
+    pub fn new(x0: i64, y0: i64, x1: i64, y1: i64) -> Rect {
+        Rect { x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
+    }
+
+    pub fn centred(x: i64, y: i64, width: i64, height: i64) -> Rect {
+        Rect::new(x - width / 2, y - height / 2, x - width / 2 + width, y - height / 2 + height)
+    }
+
+    pub fn width(&self) -> i64 {
+        self.x1 - self.x0
+    }
+
+    pub fn height(&self) -> i64 {
+        self.y1 - self.y0
+    }
+
+    /// Euclidean gap between two rectangles, 0 where they touch or overlap.
+    pub fn gap(&self, other: &Rect) -> f64 {
+        let dx = (other.x0 - self.x1).max(self.x0 - other.x1).max(0) as f64;
+        let dy = (other.y0 - self.y1).max(self.y0 - other.y1).max(0) as f64;
+        (dx * dx + dy * dy).sqrt()
+    }
+
+    /// True where the two share area or an edge.
+    pub fn touches(&self, other: &Rect) -> bool {
+        self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
+            && (self.x0 < other.x1 && other.x0 < self.x1 || self.y0 < other.y1 && other.y0 < self.y1)
+    }
+
+    pub fn overlaps(&self, other: &Rect) -> bool {
+        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
+    }
+
+    pub fn contains_point(&self, x: i64, y: i64) -> bool {
+        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
+    }
+}
+
+/// Closer than `space` and not one shape: a spacing conflict between different nets.
+pub fn too_close(a: &Rect, b: &Rect, space: i64) -> bool {
+    a.overlaps(b) || a.touches(b) || a.gap(b) < space as f64
+}
+
+#[derive(Debug, Clone, PartialEq, Eq, PartialOrd, Ord)]
+pub struct Label {
+    pub layer: String,
+    pub text: String,
+    pub x: i64,
+    pub y: i64,
+}
+
+/// Shapes keyed by the deck's layer names (activ_drw, metal1_pin, ...), with the net of each metal shape.
+#[derive(Debug, Clone, Default)]
+pub struct Shapes {
+    pub layers: BTreeMap<String, Vec<(Rect, Option<String>)>>,
+    pub labels: Vec<Label>,
+}
+
+impl Shapes {
+    pub fn add(&mut self, layer: &str, rect: Rect, net: Option<&str>) {
+        self.layers
+            .entry(layer.to_string())
+            .or_default()
+            .push((rect, net.map(str::to_string)));
+    }
+
+    pub fn label(&mut self, layer: &str, text: &str, x: i64, y: i64) {
+        self.labels.push(Label { layer: layer.to_string(), text: text.to_string(), x, y });
+    }
+
+    pub fn on(&self, layer: &str) -> impl Iterator<Item = &(Rect, Option<String>)> {
+        self.layers.get(layer).into_iter().flatten()
+    }
+
+    /// Sorted and without repeats, so the written files do not depend on the order of building.
+    pub fn normalise(&mut self) {
+        for shapes in self.layers.values_mut() {
+            shapes.sort();
+            shapes.dedup();
+        }
+        self.labels.sort();
+        self.labels.dedup();
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn gaps() {
+        let a = Rect::new(0, 0, 100, 100);
+        assert_eq!(a.gap(&Rect::new(280, 0, 300, 100)), 180.0);
+        assert_eq!(a.gap(&Rect::new(130, 140, 200, 200)), 50.0);
+        assert!(too_close(&a, &Rect::new(279, 0, 300, 10), 180));
+        assert!(!too_close(&a, &Rect::new(280, 0, 300, 10), 180));
+        assert!(too_close(&a, &Rect::new(100, 0, 300, 10), 180));
+        assert!(a.touches(&Rect::new(100, 50, 200, 60)));
+        assert!(!a.touches(&Rect::new(100, 100, 200, 160)));
+    }
+}
