@@ -31,54 +31,54 @@ The findings are those of the plan's "Design review" document. We rate a finding
      - With one clock pair and D = 0, CLKB rises before CLK falls. mn3 passes the rising CLKB into w4 and mnck, still on, passes it to q1, which is lifted to 0.33 to 0.46 V at tt.
      - high
      - GATE drives a chain of four inverters in the cell. mpck and mnck take the early pair (CLK, CLKB), while the sources of mp3 and mn3 and the w3 and w4 feedback take the late pair (CLKd, CLKBd).
-     - The Iso-DICE cell. Its schematic bench checks the closing edge for both stored values at both corners before layout, and signoff's logic check runs on the extracted cell. Row ``unbuilt:isodice:closing_edge_bench``.
+     - The Iso-DICE cell. Its schematic bench checks the closing edge for both stored values at both corners before layout, and signoff's logic check runs on the extracted cell. Row ``unbuilt:ectal_isodice_1``.
    * - R3
      - q1 of the Iso-DICE latch is dynamic while the latch is closed.
      - Both off isolation devices leak q1 towards w3 and w4, which hold its inverse. A stored 0 is lost within the 1 ms hold and q1 upsets at a few fC.
      - high
      - None in ectal_isodice_1, because it is the paper's circuit with only the edge ordering added. We measure and list the misses, and a statically held variant is studied as a separate cell.
-     - The hardening study. hold_isodice, hold_isodff, qcrit_isodice and qcrit_isodff stand in signoff/pending with their measured values. Row ``unbuilt:study:isodice_q1``.
+     - The hardening study. hold_isodice, hold_isodff, qcrit_isodice and qcrit_isodff stand in signoff/pending with their measured values. Row ``unbuilt:ectal_isodice_q1``.
    * - R4
      - The strike run does not catch the mpck-cut fault.
      - With D held from time 0 the cut cell starts with Q = 1 from its operating point, so w3 and w4 strikes upset neither the clean nor the cut cell.
      - medium
      - Every strike run writes the opposite value first. The fault has two entries, one failing lvs and one failing spec:isodice_w3w4.
-     - The Iso-DICE cell for the lvs entry and the hardening study for the strike entry. Row ``unbuilt:faults:mpck_cut``.
+     - The Iso-DICE cell for the lvs entry and the hardening study for the strike entry. Rows ``unbuilt:fault_mpck_cut_lvs`` and ``unbuilt:fault_mpck_cut_strike``.
    * - R5
      - The hand check of critical charge cannot hold.
      - For n1 of ectal_dlat_1, C VDD/2 gives 2.7 fC while the strike needs 8.2 to 12.5 fC, because the feedback restores the node during the strike.
      - low
      - A second simulation strikes the same node with an independently written piecewise-linear pulse of the same charge and must agree within 10%.
-     - The hardening study, in its unit test. Row ``unbuilt:study:qcrit_second_strike``.
+     - The hardening study, in its unit test. Row ``unbuilt:study_seu``.
    * - R6
      - The simulation budget was too low.
      - The plan gave the study 15 core-minutes. Its fixed run counts at a 1 to 2 ps step need about 60, and CI would pass 60 minutes on 2 cores.
      - high
      - The budget is run counts times measured run times, as "Ectal architecture", Build, CI and budgets sets it out. There is no fixed small step, characterisation takes signoff's simulator options, the study takes ngspice's defaults after one comparison, and each job runs in one session with warm-started searches.
-     - CI budget. The first sequential-cell issue measures run times on extracted netlists, and CI prints the time of each step. Row ``unbuilt:budget:run_times``.
+     - CI budget. The first sequential-cell issue measures run times on extracted netlists, and CI prints the time of each step. Row ``unbuilt:budget``.
    * - R7
      - The 1 ms hold runs cannot finish with a strike run's step.
      - At a 1.86 ps step a 1 ms run takes 5.4e8 steps, about 41 hours.
      - medium
      - The hold benches have their own time control, a 1 us step over 1 ms with the write edges as breakpoints.
-     - The hardening study, in the hold benches. Row ``unbuilt:study:hold_benches``. Our hold runs below use this control.
+     - The hardening study, in the hold benches. Row ``unbuilt:study_hold``. Our hold runs below use this control.
    * - R8
      - Faults rerun whole benches on one core at the end of the run.
      - The mpck strike fault would rerun seu_isodice at both corners, which takes 10 to 14 minutes.
      - medium
      - Two-node cases have their own pair benches of four runs, and each fault rebuilds only its cell.
-     - CI budget, in the time of the faults check. Row ``unbuilt:budget:faults_time``.
+     - CI budget, in the time of the faults check. Row ``unbuilt:budget``.
    * - R9
      - POF cannot rank the hardened cells.
      - The draws stop at 20 fC, so every cell whose nodes meet the target reads POF = 0.
      - low
      - POF stays as the paper's figure, and the hardened cells are ranked by qcrit_min_fC.
-     - Characterisation, in the datasheets and the comparison with the kit's cells. Row ``unbuilt:characterisation:ranking``.
+     - Characterisation, in the datasheets and the comparison with the kit's cells. Row ``unbuilt:compare``.
    * - R10
      - Row ends break the well and implant enclosure of the rings.
      - A DRC run of the template prototype failed NW.e and pSD.c1 at both ends of every row while NWell and pSD ended at the cell sides.
      - high
-     - NWell and pSD reach past each cell side by NW.e and pSD.c1 (template key side_overhang).
+     - NWell and the ring pSD reach past each cell side by NW.e and pSD.c1 (template keys side_overhang_nwell and side_overhang_psd). Our first signoff run of ectal_inv_1 then failed pSD.c, because a p-channel Activ half Act.b from the side had only 0.135 um of pSD beside a tap. The p-channel region's pSD now reaches 0.075 um past each side (side_overhang_psd_p_region), and the template check tests it just past pSD.c.
      - Built. signoff's drc and abutment run on ectal_inv_1, ectal_tap and ectal_fill_1.
 
 Second review
@@ -97,15 +97,15 @@ The second review filed three cases against the latches. We ran the shortest sch
    * - Case 1. The floating q1 of the Iso-DICE cells can never meet hold_isodice, qcrit_isodice, hold_isodff and qcrit_isodff.
      - hold_isodice_tt loses a stored 0 after 461 us with q1 at 0.66 V at 1 ms, and keeps a stored 1 with q1 sagging to 0.65 V. hold_isodice_ss loses a stored 0 after 36 us and keeps a stored 1 at 0.72 V. qcrit_isodice_q1_tt upsets Q with 4.2 fC on q1 for a stored 1 and 4.8 fC for a stored 0.
      - Yes, for ectal_isodice_1. We did not simulate the flip-flop, whose latches have the same q1.
-     - Already handled, as R3. The plan builds the paper's circuit and keeps these four rows listed with their measured values. The statically held netlist that the case suggests is the separate variant cell, not ectal_isodice_1.
+     - Still open, and listed. The cell is not built, and as the plan draws it ectal_isodice_1 and ectal_isodff_1 cannot meet these locked rows, so a release would stay blocked. The choice between the paper's floating q1 and a statically held q1 in both cells has to be made before the Iso-DICE layout is drawn, and either choice changes the plan or the specification. Row ``unbuilt:ectal_isodice_q1``.
    * - Case 2. Iso-DICE outputs glitch at every opening edge, even when the data has not changed.
      - opening_isodice_tt with D unchanged pulls q1 down to 0.57 V from a stored 1 and up to 0.61 V from a stored 0 until CLKd and CLKBd move. Q stays at 1.19 V and 0.002 V, so it moves by 12 mV at most. The same runs move q1 by less than 0.06 V at the closing edge.
      - In part. q1 is pulled to mid-rail as the case says, but Q does not glitch at these sizes.
-     - Not built yet, in the Iso-DICE cell. Its schematic bench checks the opening edge with D unchanged beside the closing edge, for both stored values at both corners, and again on the extracted cell. Q must stay within a tenth of VDD of its rail. We keep the single four-inverter chain while this holds, and move mpck and mnck to a non-overlapping pair only if it fails. Row ``unbuilt:isodice:opening_edge_bench``.
+     - Not built yet, in the Iso-DICE cell. Its schematic bench checks the opening edge with D unchanged beside the closing edge, for both stored values at both corners, and again on the extracted cell. Q must stay within a tenth of VDD of its rail. We keep the single four-inverter chain while this holds, and move mpck and mnck to a non-overlapping pair only if it fails. Row ``unbuilt:ectal_isodice_1``.
    * - Case 3. The spacing rule omits neighbouring DICE nodes.
      - pair_dice_tt in the stated state (q0 = q2 = 0, q1 = q3 = 1) upsets on q0 with q1 at 20 fC and at 10 fC, and on q0 with q2 at 20 fC but not at 10 fC. No single 20 fC strike upsets. Over both stored values every neighbour pair upsets at 10 fC for one of them, while q0 q2 and q1 q3 do not upset at 10 fC.
      - Yes.
-     - Not built yet, in ectal_dice_1. Its sensitive pairs are all six pairs of q0 to q3, so the placement keeps sensitive_spacing between every two of them and spacing_ectal_dice_1_um covers all six. A neighbour pair holds opposite values, so one particle upsets it only through the p-channel drain of one node and the n-channel drain of the other, and the constraint may be limited to those diffusions. The Iso-DICE cells get the same two-node run on their storage nodes before their pair lists are fixed. Row ``unbuilt:dice:neighbour_pairs``.
+     - Not built yet, in ectal_dice_1. Its sensitive pairs are all six pairs of q0 to q3, so the placement keeps sensitive_spacing between every two of them and spacing_ectal_dice_1_um covers all six. A neighbour pair holds opposite values, so one particle upsets it only through the p-channel drain of one node and the n-channel drain of the other, and the constraint may be limited to those diffusions. The Iso-DICE cells get the same two-node run on their storage nodes before their pair lists are fixed. Row ``unbuilt:ectal_dice_1``.
 
 Schematic runs
 --------------

@@ -38,14 +38,26 @@ pub fn build(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims
 }
 
 fn logic(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<Built, String> {
-    let name = netlist.name.clone();
     let columns = place::columns(&netlist, template, dims)?;
-    let placement = place::place(&name, &columns, cell, template, dims, solver)?;
+    let placement = place::place(&netlist.name, &columns, cell, template, dims, solver)?;
+    finish(netlist, cell, placement, template, dims, solver)
+}
+
+/// Devices, routing and labels of a placed cell.
+pub fn finish(
+    netlist: Netlist,
+    cell: &CellFile,
+    placement: Placement,
+    template: &Template,
+    dims: &Dims,
+    solver: &Solver,
+) -> Result<Built, String> {
+    let name = netlist.name.clone();
     let width = placement.width;
     let devices = devices::build(&placement, &netlist, template, dims)?;
     let mut shapes = Shapes::default();
     frame(&mut shapes, width, true, template, dims);
-    let fixed = draw_devices(&mut shapes, &devices, width, template, dims)?;
+    let fixed = draw_devices(&mut shapes, &devices, width, template)?;
     let routed = route::route(&name, &netlist, &devices, &fixed, width, template, dims, solver)?;
     for (layer, rect, net) in &routed.shapes {
         let name = match layer {
@@ -148,7 +160,7 @@ fn tap_fills(shapes: &mut Shapes, width: i64, template: &Template, dims: &Dims) 
 }
 
 /// Activ, gates, contact stacks and supply straps; returns the fixed Metal1 for routing.
-fn draw_devices(shapes: &mut Shapes, devices: &Devices, width: i64, template: &Template, dims: &Dims) -> Result<Fixed, String> {
+fn draw_devices(shapes: &mut Shapes, devices: &Devices, width: i64, template: &Template) -> Result<Fixed, String> {
     let mut fixed = Fixed { metal1: Vec::new() };
     let h = template.height;
     let rail = template.rail_width / 2;
@@ -181,4 +193,74 @@ fn draw_devices(shapes: &mut Shapes, devices: &Devices, width: i64, template: &T
         }
     }
     Ok(fixed)
+}
+
+#[cfg(test)]
+pub mod tests {
+    use super::*;
+    use crate::place::Placed;
+    use crate::rules::tests::kit_rules;
+    use crate::solver::tests::solver;
+    use std::path::Path;
+
+    pub struct Kit {
+        pub template: Template,
+        pub dims: Dims,
+    }
+
+    pub fn kit() -> Kit {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let template = Template::load(&root.join("template/ectal12t.toml")).unwrap();
+        let dims = Dims::from_rules(&kit_rules()).unwrap();
+        Kit { template, dims }
+    }
+
+    pub fn case(name: &str, description: &str) -> (Netlist, CellFile) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases");
+        let netlist = Netlist::load(&root.join(format!("{name}.cdl"))).unwrap();
+        let cell = CellFile::load(&root.join(format!("{description}.toml"))).unwrap();
+        (netlist, cell)
+    }
+
+    fn metal2_nets(built: &Built) -> Vec<String> {
+        let mut nets: Vec<String> = built.shapes.on("metal2_drw").filter_map(|(_, n)| n.clone()).collect();
+        nets.dedup();
+        nets
+    }
+
+    #[test]
+    fn crossing_nets_need_metal2() {
+        // P runs from the lower left to the upper right and Q the other way, so Metal1 alone cannot join both
+        let k = kit();
+        let (netlist, cell) = case("route_cross", "route_cross");
+        let columns = place::columns(&netlist, &k.template, &k.dims).unwrap();
+        let column = |gate: &str| columns.iter().find(|c| c.gate == gate).unwrap().clone();
+        let placement = Placement {
+            placed: vec![
+                Placed { column: column("G"), x: 510, flipped: true },
+                Placed { column: column("H"), x: 1020, flipped: false },
+            ],
+            sites: 4,
+            width: 1920,
+            status: "given".into(),
+            variables: 0,
+            constraints: 0,
+            deterministic_time: 0.0,
+        };
+        let built = finish(netlist, &cell, placement, &k.template, &k.dims, &solver("cross")).unwrap();
+        let nets = metal2_nets(&built);
+        assert!(nets.iter().any(|n| n == "P" || n == "Q"), "Metal2 carries {nets:?}");
+    }
+
+    #[test]
+    fn inverter_routes_on_metal1() {
+        let k = kit();
+        let (netlist, cell) = case("nand2", "nand2");
+        let built = build(netlist, &cell, &k.template, &k.dims, &solver("nand2")).unwrap();
+        assert!(metal2_nets(&built).is_empty());
+        let labels: Vec<&str> = built.shapes.labels.iter().map(|l| l.text.as_str()).collect();
+        for pin in ["A", "B", "Y", "VDD", "VSS"] {
+            assert!(labels.contains(&pin), "no label {pin}");
+        }
+    }
 }

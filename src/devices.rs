@@ -20,7 +20,6 @@ pub struct DiffusionColumn {
     pub channel: Channel,
     pub x: i64,
     pub net: String,
-    pub shared: bool,
     pub contacts: Vec<Rect>,
     /// Metal1 over the contacts, reaching the nearest track
     pub stack: Option<Rect>,
@@ -95,7 +94,6 @@ pub fn build(placement: &Placement, netlist: &Netlist, template: &Template, dims
             channel: *channel,
             x: *x,
             net: net.clone(),
-            shared: *shared,
             contacts: Vec::new(),
             stack: None,
         };

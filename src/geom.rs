@@ -23,10 +23,6 @@ impl Rect {
         self.x1 - self.x0
     }
 
-    pub fn height(&self) -> i64 {
-        self.y1 - self.y0
-    }
-
     /// Euclidean gap between two rectangles, 0 where they touch or overlap.
     pub fn gap(&self, other: &Rect) -> f64 {
         let dx = (other.x0 - self.x1).max(self.x0 - other.x1).max(0) as f64;
@@ -42,10 +38,6 @@ impl Rect {
 
     pub fn overlaps(&self, other: &Rect) -> bool {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
-    }
-
-    pub fn contains_point(&self, x: i64, y: i64) -> bool {
-        self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
     }
 }
 

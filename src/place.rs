@@ -317,3 +317,67 @@ fn merge(terms: &mut Vec<(usize, i64)>) {
     }
     *terms = merged.into_iter().filter(|&(_, c)| c != 0).collect();
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::tests::{case, kit};
+    use crate::solver::tests::solver;
+
+    fn placed(name: &str, description: &str) -> Result<Placement, String> {
+        let k = kit();
+        let (netlist, cell) = case(name, description);
+        let columns = columns(&netlist, &k.template, &k.dims).unwrap();
+        place(name, &columns, &cell, &k.template, &k.dims, &solver(description))
+    }
+
+    #[test]
+    fn nand2_shares_and_flips() {
+        let p = placed("nand2", "nand2").unwrap();
+        assert_eq!(p.status, "OPTIMAL");
+        assert_eq!(p.placed.len(), 2);
+        // shared junctions in both rows: gates one contacted pitch apart, four sites
+        assert_eq!(p.placed[1].x - p.placed[0].x, 510);
+        assert_eq!(p.sites, 4);
+        // MP1 is written drain-last, so one of the columns turns to share Y and VDD
+        let (a, b) = (&p.placed[0], &p.placed[1]);
+        let n_right = sides(a.column.n.as_ref().unwrap(), a.flipped).1;
+        let n_left = sides(b.column.n.as_ref().unwrap(), b.flipped).0;
+        let p_right = sides(a.column.p.as_ref().unwrap(), a.flipped).1;
+        let p_left = sides(b.column.p.as_ref().unwrap(), b.flipped).0;
+        assert_eq!((n_right, p_right), (n_left, p_left));
+    }
+
+    #[test]
+    fn sensitive_pair_widens_the_cell() {
+        let free = placed("two_inverters", "two_inverters").unwrap();
+        let kept = placed("two_inverters", "two_inverters_sensitive").unwrap();
+        assert_eq!(free.sites, 4);
+        assert!(kept.sites > free.sites, "{} sites with the pair, {} without", kept.sites, free.sites);
+        // the outputs' diffusions stand at least 2.0 um apart, edge to edge
+        let k = kit();
+        let offset = k.dims.contact_offset(65);
+        let extent = k.dims.cnt_to_gate + k.dims.cnt / 2;
+        let at = |net: &str| -> Vec<i64> {
+            kept.placed.iter().flat_map(|p| {
+                let f = p.column.n.as_ref().unwrap();
+                let (l, r) = sides(f, p.flipped);
+                let mut xs = Vec::new();
+                if l == net { xs.push(p.x - offset); }
+                if r == net { xs.push(p.x + offset); }
+                xs
+            }).collect()
+        };
+        for y in at("Y") {
+            for z in at("Z") {
+                assert!((y - z).abs() - 2 * extent >= 2000, "Y at {y}, Z at {z}");
+            }
+        }
+    }
+
+    #[test]
+    fn impossible_pair_fails_the_cell_named() {
+        let err = placed("two_inverters", "one_device_pair").unwrap_err();
+        assert!(err.contains("two_inverters.place") && err.contains("INFEASIBLE"), "{err}");
+    }
+}

@@ -54,14 +54,6 @@ impl Model {
         self.int(name, 0, 1)
     }
 
-    pub fn variable_count(&self) -> usize {
-        self.variables.len()
-    }
-
-    pub fn constraint_count(&self) -> usize {
-        self.constraints.len()
-    }
-
     fn lits(lits: &[Lit]) -> Vec<i64> {
         lits.iter().map(|l| l.code()).collect()
     }
@@ -115,8 +107,6 @@ impl Model {
 #[derive(Debug, Clone, Deserialize)]
 pub struct Reply {
     pub status: String,
-    #[serde(default)]
-    pub objective: f64,
     #[serde(default)]
     pub values: Vec<i64>,
     pub deterministic_time: f64,
@@ -238,7 +228,6 @@ pub mod tests {
         m.minimise(&[(x, 2), (y, 3)]);
         let reply = solver("optimal").solve(&m, 10.0, &["OPTIMAL"]).unwrap();
         assert_eq!((reply.value(x), reply.value(y)), (7, 0));
-        assert_eq!(reply.objective, 14.0);
     }
 
     #[test]

@@ -12,16 +12,18 @@ Vgate GATE 0 PWL(0 1.2 2.5n 1.2 2.52n 0)
 X1 D GATE Q VDD 0 ectal_isodice_1
 Cload Q 0 2f
 .control
-let losses = 0
+* Count in a variable, because each tran starts a new plot.
+set losses = 0
 foreach d 0 1.2
   alterparam dval = $d
   reset
   tran 1u 1.001m 0 1u
   let value = $d/1.2
   let wrong = (abs(v(q) - $d) gt 0.6) * (time gt 3n)
-  let first = vecmin(wrong * time + (1 - wrong) * 1)
+  let first = vecmin(wrong * time + (1 - wrong))
   let lost = vecmax(wrong)
-  let losses = losses + lost
+  let losses = $losses + lost
+  set losses = "$&losses"
   meas tran q1_10u find v(x1.q1) at=10u
   meas tran q1_100u find v(x1.q1) at=100u
   meas tran q1_1m find v(x1.q1) at=1m
@@ -35,6 +37,6 @@ foreach d 0 1.2
     echo "q_lost_at_us_stored{$&value} = $&first_us" >> results.txt
   end
 end
-echo "losses = $&losses" >> results.txt
+echo "losses = $losses" >> results.txt
 .endc
 .end

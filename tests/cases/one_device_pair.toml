@@ -1,0 +1,2 @@
+kind = "logic"
+sensitive = [["Y", "VSS"]]

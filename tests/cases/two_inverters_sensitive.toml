@@ -1,0 +1,3 @@
+kind = "logic"
+storage = ["Y", "Z"]
+sensitive = [["Y", "Z"]]

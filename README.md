@@ -1,0 +1,33 @@
+# Ectal
+
+Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our own 12-track template. Each layout is generated from its hand-written CDL netlist. A Rust core reads the kit's rule values and the template, places and routes the cell through CP-SAT models, and writes GDS and LEF.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | builds every view and runs `signoff run signoff/ectal.toml` |
+| `make test` | runs the unit tests |
+
+`make views` copies the LEF files of the last build into lef/, where they are committed.
+
+## Tools
+
+The build needs Rust (cargo), Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, with the KLayout, Magic, Netgen and ngspice that it calls. The Makefile makes the virtual environment `.venv` with the pinned ortools of `solver/requirements.txt`.
+
+Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending, which lists what is not met or not built yet.
+
+## Layout
+
+| path | contents |
+|---|---|
+| src/ | the Rust core and its `ectal` command (`ectal build [CELL ...]`, `ectal template`) |
+| solver/cpsat.py | the shim that solves one CP-SAT model with ortools |
+| template/ectal12t.toml | the template, checked against the kit's rule values at every build |
+| cells/ | CELL.cdl and CELL.toml for every cell |
+| lef/ | committed LEF views and the site |
+| signoff/ | our sign-off configuration, the locked limits and the pending list |
+| tests/cases/ | our own test inputs |
+| doc/ | the design-review record |
+
+Built files go to build/ (GDS in build/gds, LEF in build/lef) and are never committed.
