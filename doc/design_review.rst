@@ -1,7 +1,7 @@
 Design review
 =============
 
-Ectal's latches keep their state in DICE and Iso-DICE storage, and the Rust core lays every cell out from its hand-written netlist on our 12-track template. The plan in "Ectal architecture" was reviewed twice before any latch was built. This page is our record of both reviews, with the test or run that covers each finding and where it stands.
+Ectal's latches keep their state in DICE and Iso-DICE storage, and the Rust core lays every cell out from its hand-written netlist on our 12-track template. Two reviews of the plan in "Ectal architecture" came before any latch was built. This page is our record of both, with the test or run that covers each finding and where it stands.
 
 So far we build the layout path and three simple cells, ectal_inv_1, ectal_tap and ectal_fill_1. Where a covering test belongs to a part that is not built yet, an ``unbuilt:`` row stands in signoff/pending until that part lands, and the part's description carries the rule given here.
 

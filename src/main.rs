@@ -56,7 +56,8 @@ impl Project {
         let lef = writers::lef_text(&built, &self.template)?;
         write(&self.root.join(format!("build/lef/{name}.lef")), &lef)?;
         let sites = built.placement.as_ref().map_or(built.width / self.template.site_width, |p| p.sites);
-        let mut line = format!("{name}: {sites} sites ({} um)", template::um(built.width));
+        let plural = if sites == 1 { "" } else { "s" };
+        let mut line = format!("{name}: {sites} site{plural} ({} um)", template::um(built.width));
         if let Some(p) = &built.placement {
             line += &format!(
                 "; placement {} with {} variables, {} constraints, {:.4} deterministic s",

@@ -332,6 +332,21 @@ mod tests {
     }
 
     #[test]
+    fn spacings_by_hand() {
+        // contacted shared junction 0.13 + 2 x 0.11 + 0.16, a break 2 x 0.405 + 0.21, one row only 0.405 + 0.07 + 0.065
+        let k = kit();
+        let (netlist, _) = case("two_inverters", "two_inverters");
+        let c = columns(&netlist, &k.template, &k.dims).unwrap();
+        let (a, b) = (&c[0], &c[1]);
+        assert_eq!(spacing(&k.dims, a, true, b, false), 510);
+        assert_eq!(spacing(&k.dims, a, false, b, false), 1020);
+        let n_only = Column { gate: "A".into(), n: a.n.clone(), p: None };
+        let p_only = Column { gate: "B".into(), n: None, p: b.p.clone() };
+        assert_eq!(spacing(&k.dims, &n_only, false, &p_only, false), 540);
+        assert_eq!(spacing(&k.dims, &p_only, false, &n_only, false), 540);
+    }
+
+    #[test]
     fn nand2_shares_and_flips() {
         let p = placed("nand2", "nand2").unwrap();
         assert_eq!(p.status, "OPTIMAL");
