@@ -1,7 +1,6 @@
 # Ectal build: layouts, views and sign-off
 PYTHON := .venv/bin/python
 ECTAL := target/release/ectal
-CELLS := $(basename $(notdir $(wildcard cells/*.cdl)))
 
 .PHONY: all layouts signoff test views clean
 

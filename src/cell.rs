@@ -240,7 +240,6 @@ pub mod tests {
                 Placed { column: column("G"), x: 510, flipped: true },
                 Placed { column: column("H"), x: 1020, flipped: false },
             ],
-            sites: 4,
             width: 1920,
             status: "given".into(),
             variables: 0,
@@ -253,7 +252,7 @@ pub mod tests {
     }
 
     #[test]
-    fn inverter_routes_on_metal1() {
+    fn nand2_routes_on_metal1_with_every_label() {
         let k = kit();
         let (netlist, cell) = case("nand2", "nand2");
         let built = build(netlist, &cell, &k.template, &k.dims, &solver("nand2")).unwrap();

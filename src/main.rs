@@ -55,7 +55,7 @@ impl Project {
         writers::write_gds(&built, &self.rules, &self.root.join(format!("build/gds/{name}.gds")))?;
         let lef = writers::lef_text(&built, &self.template)?;
         write(&self.root.join(format!("build/lef/{name}.lef")), &lef)?;
-        let sites = built.placement.as_ref().map_or(built.width / self.template.site_width, |p| p.sites);
+        let sites = built.width / self.template.site_width;
         let plural = if sites == 1 { "" } else { "s" };
         let mut line = format!("{name}: {sites} site{plural} ({} um)", template::um(built.width));
         if let Some(p) = &built.placement {

@@ -329,6 +329,20 @@ MP0 Y A VDD VDD sg13_lv_pmos w=1.12u
     }
 
     #[test]
+    fn garbled_description_fails() {
+        let dir = std::env::temp_dir().join(format!("ectal-cell-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join("cell.toml");
+        for bad in ["kind = \"latch\"\n", "kind = \"tap\"\n", "kind = logic\n"] {
+            std::fs::write(&path, bad).unwrap();
+            assert!(CellFile::load(&path).is_err(), "{bad}");
+        }
+        let inv = Netlist::parse(INV, "inv.cdl").unwrap();
+        let cell = CellFile { kind: "logic".into(), sensitive: vec![["Y".into(), "q9".into()]], ..Default::default() };
+        assert!(cell.check_against(&inv).unwrap_err().contains("q9"));
+    }
+
+    #[test]
     fn lengths() {
         assert_eq!(parse_length("0.74u"), Some(740));
         assert_eq!(parse_length("740n"), Some(740));

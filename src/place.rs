@@ -145,7 +145,6 @@ pub struct Placed {
 #[derive(Debug, Clone)]
 pub struct Placement {
     pub placed: Vec<Placed>,
-    pub sites: i64,
     pub width: i64,
     pub status: String,
     pub variables: usize,
@@ -222,7 +221,6 @@ pub fn place(
         }
     }
     m.circuit(&arcs);
-    order_pairs(&mut m, columns, &xs, dims, x_top);
 
     // sensitive pairs
     let mut diffusions: BTreeMap<&str, Vec<Diffusion>> = BTreeMap::new();
@@ -289,25 +287,12 @@ pub fn place(
     let sites_used = reply.value(sites);
     Ok(Placement {
         placed,
-        sites: sites_used,
         width: sites_used * template.site_width,
         status: reply.status.clone(),
         variables: reply.variables,
         constraints: reply.constraints,
         deterministic_time: reply.deterministic_time,
     })
-}
-
-/// Columns that are not neighbours still keep the least poly pitch.
-fn order_pairs(m: &mut Model, columns: &[Column], xs: &[usize], dims: &Dims, x_top: i64) {
-    let pitch = (dims.poly_pad() + dims.poly_space + dims.grid - 1) / dims.grid;
-    for i in 0..columns.len() {
-        for j in i + 1..columns.len() {
-            let left = m.bool(&format!("left{i}_{j}"));
-            m.linear(&[(xs[j], 1), (xs[i], -1)], pitch, x_top, &[Lit::Pos(left)]);
-            m.linear(&[(xs[i], 1), (xs[j], -1)], pitch, x_top, &[Lit::Neg(left)]);
-        }
-    }
 }
 
 fn merge(terms: &mut Vec<(usize, i64)>) {
@@ -353,7 +338,7 @@ mod tests {
         assert_eq!(p.placed.len(), 2);
         // shared junctions in both rows: gates one contacted pitch apart, four sites
         assert_eq!(p.placed[1].x - p.placed[0].x, 510);
-        assert_eq!(p.sites, 4);
+        assert_eq!(p.width / 480, 4);
         // MP1 is written drain-last, so one of the columns turns to share Y and VDD
         let (a, b) = (&p.placed[0], &p.placed[1]);
         let n_right = sides(a.column.n.as_ref().unwrap(), a.flipped).1;
@@ -367,8 +352,8 @@ mod tests {
     fn sensitive_pair_widens_the_cell() {
         let free = placed("two_inverters", "two_inverters").unwrap();
         let kept = placed("two_inverters", "two_inverters_sensitive").unwrap();
-        assert_eq!(free.sites, 4);
-        assert!(kept.sites > free.sites, "{} sites with the pair, {} without", kept.sites, free.sites);
+        assert_eq!(free.width / 480, 4);
+        assert!(kept.width / 480 > free.width / 480, "{} sites with the pair, {} without", kept.width / 480, free.width / 480);
         // the outputs' diffusions stand at least 2.0 um apart, edge to edge
         let k = kit();
         let offset = k.dims.contact_offset(65);
