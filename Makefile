@@ -1,6 +1,8 @@
 # Ectal build: layouts, views and sign-off
 PYTHON := .venv/bin/python
 ECTAL := target/release/ectal
+# Cells in the sign-off configuration; ectal_dice_1 does not route yet (signoff/pending)
+CELLS := ectal_fill_1 ectal_inv_1 ectal_tap
 
 .PHONY: all layouts signoff test views clean
 
@@ -16,7 +18,7 @@ $(ECTAL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
 layouts: $(ECTAL) $(PYTHON)
 	$(ECTAL) template
-	$(ECTAL) build
+	$(ECTAL) build $(CELLS)
 
 signoff: layouts
 	signoff run signoff/ectal.toml

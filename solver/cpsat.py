@@ -28,14 +28,15 @@ def build(spec):
                 constraint.OnlyEnforceIf(enforce)
         elif "clause" in item:
             model.AddBoolOr([literal(variables, code) for code in item["clause"]])
-        elif "exactly_one" in item:
-            model.AddExactlyOne([literal(variables, code) for code in item["exactly_one"]])
         elif "at_most_one" in item:
             model.AddAtMostOne([literal(variables, code) for code in item["at_most_one"]])
         elif "circuit" in item:
             model.AddCircuit([(tail, head, literal(variables, code)) for tail, head, code in item["circuit"]])
         else:
             raise ValueError(f"unknown constraint {sorted(item)}")
+    hints = spec.get("hints", {})
+    for v, value in zip(hints.get("vars", []), hints.get("values", [])):
+        model.AddHint(variables[v], value)
     objective = spec.get("objective", {})
     if objective.get("vars"):
         model.Minimize(sum(c * variables[v] for v, c in zip(objective["vars"], objective["coeffs"])))

@@ -38,8 +38,7 @@ pub fn build(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims
 }
 
 fn logic(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<Built, String> {
-    let columns = place::columns(&netlist, template, dims)?;
-    let placement = place::place(&netlist.name, &columns, cell, template, dims, solver)?;
+    let placement = place::place(&netlist.name, &netlist, cell, template, dims, solver)?;
     finish(netlist, cell, placement, template, dims, solver)
 }
 
@@ -233,18 +232,22 @@ pub mod tests {
         // P runs from the lower left to the upper right and Q the other way, so Metal1 alone cannot join both
         let k = kit();
         let (netlist, cell) = case("route_cross", "route_cross");
-        let columns = place::columns(&netlist, &k.template, &k.dims).unwrap();
-        let column = |gate: &str| columns.iter().find(|c| c.gate == gate).unwrap().clone();
+        let fingers = place::fingers(&netlist, &k.template, &k.dims).unwrap();
+        let finger = |gate: &str, channel: Channel| fingers.iter().find(|f| f.0 == channel && f.1.gate == gate).map(|f| f.1.clone());
+        let column = |gate: &str| place::Column { gate: gate.into(), n: finger(gate, Channel::N), p: finger(gate, Channel::P) };
+        let turned = |mut c: place::Column| {
+            for f in c.n.iter_mut().chain(c.p.iter_mut()) {
+                std::mem::swap(&mut f.left, &mut f.right);
+            }
+            c
+        };
         let placement = Placement {
             placed: vec![
-                Placed { column: column("G"), x: 510, flipped: true },
-                Placed { column: column("H"), x: 1020, flipped: false },
+                Placed { column: turned(column("G")), x: 510 },
+                Placed { column: column("H"), x: 1020 },
             ],
             width: 1920,
-            status: "given".into(),
-            variables: 0,
-            constraints: 0,
-            deterministic_time: 0.0,
+            solves: Vec::new(),
         };
         let built = finish(netlist, &cell, placement, &k.template, &k.dims, &solver("cross")).unwrap();
         let nets = metal2_nets(&built);

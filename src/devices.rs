@@ -3,7 +3,7 @@
 use crate::dims::Dims;
 use crate::geom::Rect;
 use crate::netlist::{Channel, Netlist};
-use crate::place::{finger_span, sides, Placement, CHANNELS};
+use crate::place::{finger_span, Placement, CHANNELS};
 use crate::template::Template;
 use std::collections::BTreeMap;
 
@@ -43,22 +43,26 @@ pub fn build(placement: &Placement, netlist: &Netlist, template: &Template, dims
         let mut top = i64::MIN;
         for channel in CHANNELS {
             let Some(f) = p.column.finger(channel) else { continue };
-            let (left, right) = sides(f, p.flipped);
+            let (left, right) = (f.left.as_str(), f.right.as_str());
             let span = finger_span(template, channel, f.w);
             bottom = bottom.min(span.0 - dims.end_cap);
             top = top.max(span.1 + dims.end_cap);
-            let prev = k.checked_sub(1).map(|j| &placed[j]).and_then(|q| {
-                q.column.finger(channel).filter(|g| sides(g, q.flipped).1 == left).map(|g| (q, g))
-            });
-            let next = placed.get(k + 1).and_then(|q| {
-                q.column.finger(channel).filter(|g| sides(g, q.flipped).0 == right).map(|g| (q, g))
-            });
+            // neighbours in this row, past columns of the other row
+            let prev = placed[..k]
+                .iter()
+                .rev()
+                .find_map(|q| q.column.finger(channel).map(|g| (q, g)))
+                .filter(|(_, g)| g.right == left);
+            let next = placed[k + 1..]
+                .iter()
+                .find_map(|q| q.column.finger(channel).map(|g| (q, g)))
+                .filter(|(_, g)| g.left == right);
             let x0 = match prev {
-                Some((q, _)) => (q.x + p.x) / 2,
+                Some((q, _)) => middle(q.x, p.x, dims),
                 None => p.x - dims.activ_end(half),
             };
             let x1 = match next {
-                Some((q, _)) => (q.x + p.x) / 2,
+                Some((q, _)) => middle(q.x, p.x, dims),
                 None => p.x + dims.activ_end(half),
             };
             out.activ.push((channel, Rect::new(x0, span.0, x1, span.1)));
@@ -69,7 +73,7 @@ pub fn build(placement: &Placement, netlist: &Netlist, template: &Template, dims
                 Some((q, g)) => {
                     let other = finger_span(template, channel, g.w);
                     let overlap = (span.0.max(other.0), span.1.min(other.1));
-                    raw.push((channel, (q.x + p.x) / 2, right.to_string(), true, overlap));
+                    raw.push((channel, middle(q.x, p.x, dims), right.to_string(), true, overlap));
                 }
                 None => raw.push((channel, p.x + dims.contact_offset(half), right.to_string(), false, span)),
             }
@@ -105,6 +109,11 @@ pub fn build(placement: &Placement, netlist: &Netlist, template: &Template, dims
         out.diffusions.push(column);
     }
     Ok(out)
+}
+
+/// The junction between two gates, on the grid where the gates stand an odd number of grid steps apart.
+fn middle(a: i64, b: i64, dims: &Dims) -> i64 {
+    (a + b) / 2 / dims.grid * dims.grid
 }
 
 /// A centred column of contacts inside the Activ span.

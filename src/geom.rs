@@ -36,9 +36,59 @@ impl Rect {
             && (self.x0 < other.x1 && other.x0 < self.x1 || self.y0 < other.y1 && other.y0 < self.y1)
     }
 
+    pub fn contains(&self, other: &Rect) -> bool {
+        self.x0 <= other.x0 && other.x1 <= self.x1 && self.y0 <= other.y0 && other.y1 <= self.y1
+    }
+
+    /// The rectangle that the two make together, where they make one.
+    pub fn join(&self, other: &Rect) -> Option<Rect> {
+        let same_x = self.x0 == other.x0 && self.x1 == other.x1;
+        let same_y = self.y0 == other.y0 && self.y1 == other.y1;
+        let meet_y = self.y0 <= other.y1 && other.y0 <= self.y1;
+        let meet_x = self.x0 <= other.x1 && other.x0 <= self.x1;
+        if (same_x && meet_y) || (same_y && meet_x) {
+            Some(Rect::new(self.x0.min(other.x0), self.y0.min(other.y0), self.x1.max(other.x1), self.y1.max(other.y1)))
+        } else {
+            None
+        }
+    }
+
     pub fn overlaps(&self, other: &Rect) -> bool {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
+}
+
+/// The same area as `rects` in fewer rectangles: repeats and rectangles lying inside another go,
+/// and two that make one rectangle together are joined, until nothing changes.
+pub fn cover(rects: &[Rect]) -> Vec<Rect> {
+    let mut out: Vec<Rect> = rects.to_vec();
+    out.sort();
+    out.dedup();
+    loop {
+        let inside = (0..out.len()).find(|&i| (0..out.len()).any(|j| j != i && out[j].contains(&out[i])));
+        if let Some(i) = inside {
+            out.remove(i);
+            continue;
+        }
+        let mut joined = None;
+        'search: for i in 0..out.len() {
+            for j in i + 1..out.len() {
+                if let Some(r) = out[i].join(&out[j]) {
+                    joined = Some((i, j, r));
+                    break 'search;
+                }
+            }
+        }
+        match joined {
+            Some((i, j, r)) => {
+                out.remove(j);
+                out[i] = r;
+            }
+            None => break,
+        }
+    }
+    out.sort();
+    out
 }
 
 /// Closer than `space` and not one shape: a spacing conflict between different nets.
@@ -102,5 +152,29 @@ mod tests {
         assert!(too_close(&a, &Rect::new(100, 0, 300, 10), 180));
         assert!(a.touches(&Rect::new(100, 50, 200, 60)));
         assert!(!a.touches(&Rect::new(100, 100, 200, 160)));
+    }
+
+    #[test]
+    fn cover_drops_repeats_and_inner_rectangles() {
+        let bar = Rect::new(0, 0, 100, 20);
+        let inner = Rect::new(10, 5, 90, 15);
+        let post = Rect::new(40, 0, 60, 200);
+        assert_eq!(cover(&[bar, inner, bar, post]), [bar, post]);
+        assert_eq!(cover(&[post, inner, bar]), [bar, post]);
+    }
+
+    #[test]
+    fn cover_joins_pieces_of_one_rectangle() {
+        // three pieces of one wire, one overlapping and one only touching
+        let pieces = [Rect::new(0, 0, 50, 20), Rect::new(40, 0, 120, 20), Rect::new(120, 0, 200, 20)];
+        assert_eq!(cover(&pieces), [Rect::new(0, 0, 200, 20)]);
+        let mut reversed = pieces;
+        reversed.reverse();
+        assert_eq!(cover(&reversed), [Rect::new(0, 0, 200, 20)]);
+        // an L stays two rectangles, and pieces only meeting at a corner stay apart
+        let l = [Rect::new(0, 0, 100, 20), Rect::new(0, 0, 20, 100)];
+        assert_eq!(cover(&l).len(), 2);
+        let corner = [Rect::new(0, 0, 10, 10), Rect::new(10, 10, 20, 20)];
+        assert_eq!(cover(&corner).len(), 2);
     }
 }

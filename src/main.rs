@@ -58,17 +58,9 @@ impl Project {
         let sites = built.width / self.template.site_width;
         let plural = if sites == 1 { "" } else { "s" };
         let mut line = format!("{name}: {sites} site{plural} ({} um)", template::um(built.width));
-        if let Some(p) = &built.placement {
-            line += &format!(
-                "; placement {} with {} variables, {} constraints, {:.4} deterministic s",
-                p.status, p.variables, p.constraints, p.deterministic_time
-            );
-        }
-        if let Some(r) = &built.routed {
-            line += &format!(
-                "; routing {} with {} variables, {} constraints, {:.4} deterministic s",
-                r.status, r.variables, r.constraints, r.deterministic_time
-            );
+        let solves = built.placement.iter().flat_map(|p| p.solves.iter()).chain(built.routed.iter().flat_map(|r| r.solves.iter()));
+        for solve in solves {
+            line += &format!("; {solve}");
         }
         println!("{line}");
         Ok(())

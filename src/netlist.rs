@@ -224,12 +224,22 @@ pub struct CellFile {
     pub storage: Vec<String>,
     #[serde(default)]
     pub sensitive: Vec<[String; 2]>,
+    /// Diffusion nets that a device conducting with the clock stopped joins to a storage node
+    #[serde(default)]
+    pub joined: BTreeMap<String, Vec<String>>,
     /// Sites of a tap or fill cell
     #[serde(default)]
     pub sites: Option<i64>,
 }
 
 impl CellFile {
+    /// A storage node and the diffusions joined to it.
+    pub fn group(&self, node: &str) -> Vec<String> {
+        let mut nets = vec![node.to_string()];
+        nets.extend(self.joined.get(node).into_iter().flatten().cloned());
+        nets
+    }
+
     pub fn load(path: &Path) -> Result<CellFile, String> {
         let text = std::fs::read_to_string(path)
             .map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
@@ -253,6 +263,16 @@ impl CellFile {
         for [a, b] in &self.sensitive {
             if a == b {
                 return Err(format!("{}: sensitive pair {a} {b} names one node twice", netlist.name));
+            }
+        }
+        for (node, joined) in &self.joined {
+            if !self.storage.contains(node) {
+                return Err(format!("{}: joined diffusions of {node}, which is no storage node", netlist.name));
+            }
+            for net in joined {
+                if !nets.contains_key(net) {
+                    return Err(format!("{}: {net}, joined to {node}, is not a net of the netlist", netlist.name));
+                }
             }
         }
         for port in &netlist.ports {
@@ -340,6 +360,61 @@ MP0 Y A VDD VDD sg13_lv_pmos w=1.12u
         let inv = Netlist::parse(INV, "inv.cdl").unwrap();
         let cell = CellFile { kind: "logic".into(), sensitive: vec![["Y".into(), "q9".into()]], ..Default::default() };
         assert!(cell.check_against(&inv).unwrap_err().contains("q9"));
+    }
+
+    /// Diffusion nets joined to `node` through devices that the given gate levels turn on, not past a supply.
+    fn joined(netlist: &Netlist, levels: &BTreeMap<&str, bool>, node: &str) -> Vec<String> {
+        let mut found = vec![node.to_string()];
+        let mut next = 0;
+        while next < found.len() {
+            let at = found[next].clone();
+            next += 1;
+            for d in &netlist.devices {
+                let on = levels.get(d.gate.as_str()).is_some_and(|&high| high == (d.channel == Channel::N));
+                if !on {
+                    continue;
+                }
+                for (a, b) in [(&d.drain, &d.source), (&d.source, &d.drain)] {
+                    if *a == at && !Netlist::is_supply(b) && !found.contains(b) {
+                        found.push(b.clone());
+                    }
+                }
+            }
+        }
+        found.remove(0);
+        found.sort();
+        found
+    }
+
+    #[test]
+    fn dice_joined_diffusions_follow_from_the_stopped_clock() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+        let netlist = Netlist::load(&root.join("ectal_dice_1.cdl")).unwrap();
+        let cell = CellFile::load(&root.join("ectal_dice_1.toml")).unwrap();
+        cell.check_against(&netlist).unwrap();
+        // GATE low: CLKB high, CLK low
+        let levels = BTreeMap::from([("GATE", false), ("CLKB", true), ("CLK", false)]);
+        for node in &cell.storage {
+            let mut listed = cell.joined.get(node).cloned().unwrap_or_default();
+            listed.sort();
+            assert_eq!(listed, joined(&netlist, &levels, node), "joined diffusions of {node}");
+        }
+        // the derivation sees a difference: with the clock running the other way, q0 joins ip and in
+        let open = BTreeMap::from([("GATE", true), ("CLKB", false), ("CLK", true)]);
+        assert_eq!(joined(&netlist, &open, "q0"), ["in", "ip", "q2"]);
+    }
+
+    #[test]
+    fn joined_nets_must_belong_to_storage_nodes_of_the_netlist() {
+        let inv = Netlist::parse(INV, "inv.cdl").unwrap();
+        let mut cell = CellFile { kind: "logic".into(), storage: vec!["Y".into()], ..Default::default() };
+        cell.joined.insert("Y".into(), vec!["A".into()]);
+        assert!(cell.check_against(&inv).is_ok());
+        cell.joined.insert("Y".into(), vec!["f9".into()]);
+        assert!(cell.check_against(&inv).unwrap_err().contains("f9"));
+        cell.joined.clear();
+        cell.joined.insert("A".into(), vec!["Y".into()]);
+        assert!(cell.check_against(&inv).unwrap_err().contains("no storage node"));
     }
 
     #[test]

@@ -1,15 +1,20 @@
-//! Columns and the placement model.
+//! Fingers, candidate columns and the placement model.
 //!
-//! Each device becomes one or more fingers, and fingers of the two channels that share a
-//! gate net stand in one gate column. The placement model chooses the order, flip and x of
-//! every column, with spacings taken from the rule values and the sensitive-pair distance,
-//! and minimises the cell width in whole sites. Only an OPTIMAL answer is accepted.
+//! Each device becomes one or more fingers. A gate column holds one finger, or an n-channel
+//! and a p-channel finger of one gate net, and the model chooses which. The order is a circuit
+//! over one node for each candidate column and flip, whose arcs cost the least distance between
+//! gate centres, so the chosen arcs bound the width from below. We first prove the least width in
+//! whole sites, then fix it and shorten the nets. Only OPTIMAL answers are accepted.
 
 use crate::dims::Dims;
 use crate::netlist::{CellFile, Channel, Netlist};
-use crate::solver::{Lit, Model, Reply, Solver};
+use crate::solver::{Lit, Model, Reply, Solve, Solver};
 use crate::template::Template;
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
+
+/// Deterministic limits of each width solve and of the order solve
+pub const WIDTH_LIMIT: f64 = 60.0;
+pub const ORDER_LIMIT: f64 = 30.0;
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Finger {
@@ -50,54 +55,47 @@ pub fn finger_span(template: &Template, channel: Channel, w: i64) -> (i64, i64) 
     }
 }
 
-pub fn columns(netlist: &Netlist, template: &Template, dims: &Dims) -> Result<Vec<Column>, String> {
-    let mut by_gate: BTreeMap<(String, Channel), Vec<Finger>> = BTreeMap::new();
-    let mut gate_order: Vec<String> = Vec::new();
+/// Every device as equal fingers, each no wider than its region.
+pub fn fingers(netlist: &Netlist, template: &Template, dims: &Dims) -> Result<Vec<(Channel, Finger)>, String> {
+    let mut out = Vec::new();
     for d in &netlist.devices {
         let region = match d.channel {
             Channel::N => template.n_region,
             Channel::P => template.p_region,
         };
         let height = region.1 - region.0;
-        let fingers = d.ng.max((d.w + height - 1) / height);
-        if d.w % (fingers * dims.grid) != 0 {
-            return Err(format!("{}: w {} nm does not split into {fingers} fingers on the grid", d.name, d.w));
+        let count = d.ng.max((d.w + height - 1) / height);
+        if d.w % (count * dims.grid) != 0 {
+            return Err(format!("{}: w {} nm does not split into {count} fingers on the grid", d.name, d.w));
         }
-        let w = d.w / fingers;
+        let w = d.w / count;
         if w < dims.cnt + 2 * dims.activ_over_cnt {
             return Err(format!("{}: finger width {w} nm leaves no room for a contact", d.name));
         }
-        for k in 0..fingers {
+        for k in 0..count {
             let (left, right) = if k % 2 == 0 { (&d.source, &d.drain) } else { (&d.drain, &d.source) };
-            by_gate.entry((d.gate.clone(), d.channel)).or_default().push(Finger {
-                device: if fingers > 1 { format!("{}.{k}", d.name) } else { d.name.clone() },
-                gate: d.gate.clone(),
-                left: left.clone(),
-                right: right.clone(),
-                w,
-                l: d.l,
-            });
-        }
-        if !gate_order.contains(&d.gate) {
-            gate_order.push(d.gate.clone());
-        }
-    }
-    let mut columns = Vec::new();
-    for gate in gate_order {
-        let mut n = by_gate.remove(&(gate.clone(), Channel::N)).unwrap_or_default().into_iter();
-        let mut p = by_gate.remove(&(gate.clone(), Channel::P)).unwrap_or_default().into_iter();
-        loop {
-            match (n.next(), p.next()) {
-                (None, None) => break,
-                (Some(a), Some(b)) if a.l != b.l => {
-                    columns.push(Column { gate: gate.clone(), n: Some(a), p: None });
-                    columns.push(Column { gate: gate.clone(), n: None, p: Some(b) });
-                }
-                (a, b) => columns.push(Column { gate: gate.clone(), n: a, p: b }),
-            }
+            out.push((
+                d.channel,
+                Finger {
+                    device: if count > 1 { format!("{}.{k}", d.name) } else { d.name.clone() },
+                    gate: d.gate.clone(),
+                    left: left.clone(),
+                    right: right.clone(),
+                    w,
+                    l: d.l,
+                },
+            ));
         }
     }
-    Ok(columns)
+    Ok(out)
+}
+
+/// A finger alone in its column, for spacing within one row.
+fn alone(channel: Channel, f: &Finger) -> Column {
+    match channel {
+        Channel::N => Column { gate: f.gate.clone(), n: Some(f.clone()), p: None },
+        Channel::P => Column { gate: f.gate.clone(), n: None, p: Some(f.clone()) },
+    }
 }
 
 /// Facing nets of a finger: (left, right), exchanged when the column is flipped.
@@ -105,194 +103,411 @@ pub fn sides(f: &Finger, flipped: bool) -> (&str, &str) {
     if flipped { (&f.right, &f.left) } else { (&f.left, &f.right) }
 }
 
-/// Least distance between gate centres of column a placed just left of column b.
-pub fn spacing(dims: &Dims, a: &Column, fa: bool, b: &Column, fb: bool) -> i64 {
-    let (ha, hb) = (a.half_gate(), b.half_gate());
-    let pad = dims.poly_pad();
-    let mut least = (ha + dims.poly_space + hb).max(pad + dims.poly_space);
-    for channel in CHANNELS {
-        let need = match (a.finger(channel), b.finger(channel)) {
-            (Some(x), Some(y)) => {
-                if sides(x, fa).1 == sides(y, fb).0 {
-                    ha + 2 * dims.cnt_to_gate + dims.cnt + hb
-                } else {
-                    dims.activ_end(ha) + dims.activ_space + dims.activ_end(hb)
-                }
-            }
-            (Some(_), None) => dims.activ_end(ha) + dims.poly_to_activ + hb,
-            (None, Some(_)) => ha + dims.poly_to_activ + dims.activ_end(hb),
-            (None, None) => 0,
-        };
-        least = least.max(need);
+/// Least distances between gate centres, from the rule values.
+pub struct Spacing<'a> {
+    dims: &'a Dims,
+    /// Nets on exactly two diffusions that are no port and no gate, whose shared junction needs no contact
+    uncontacted: BTreeSet<String>,
+}
+
+impl<'a> Spacing<'a> {
+    pub fn new(dims: &'a Dims, netlist: &Netlist, fingers: &[(Channel, Finger)]) -> Spacing<'a> {
+        let mut count: BTreeMap<&str, usize> = BTreeMap::new();
+        for (_, f) in fingers {
+            *count.entry(&f.left).or_insert(0) += 1;
+            *count.entry(&f.right).or_insert(0) += 1;
+        }
+        let gates: BTreeSet<&str> = fingers.iter().map(|(_, f)| f.gate.as_str()).collect();
+        let uncontacted = count
+            .into_iter()
+            .filter(|&(net, n)| n == 2 && !gates.contains(net) && !netlist.ports.iter().any(|p| p == net))
+            .map(|(net, _)| net.to_string())
+            .collect();
+        Spacing { dims, uncontacted }
     }
-    dims.up(least)
+
+    /// Column a placed just left of column b. Without a contact between them, each gate still
+    /// needs room for its own poly pad beside the other's line, a little more than Gat.b alone.
+    pub fn between(&self, a: &Column, fa: bool, b: &Column, fb: bool) -> i64 {
+        let dims = self.dims;
+        let (ha, hb) = (a.half_gate(), b.half_gate());
+        let mut least = (ha + dims.poly_space + hb).max(dims.poly_pad() / 2 + dims.poly_space + ha.max(hb));
+        for channel in CHANNELS {
+            let need = match (a.finger(channel), b.finger(channel)) {
+                (Some(x), Some(y)) => {
+                    let net = sides(x, fa).1;
+                    if net != sides(y, fb).0 {
+                        dims.activ_end(ha) + dims.activ_space + dims.activ_end(hb)
+                    } else if self.uncontacted.contains(net) {
+                        0
+                    } else {
+                        ha + 2 * dims.cnt_to_gate + dims.cnt + hb
+                    }
+                }
+                (Some(_), None) => dims.activ_end(ha) + dims.poly_to_activ + hb,
+                (None, Some(_)) => ha + dims.poly_to_activ + dims.activ_end(hb),
+                (None, None) => 0,
+            };
+            least = least.max(need);
+        }
+        dims.up(least)
+    }
+
+    /// Distance from a column's gate centre to the cell side.
+    pub fn margin(&self, c: &Column) -> i64 {
+        let dims = self.dims;
+        let h = c.half_gate();
+        let activ = if c.n.is_some() || c.p.is_some() { dims.activ_end(h) } else { h };
+        dims.up(activ + dims.activ_space / 2).max(dims.up(dims.poly_pad() / 2 + dims.poly_space / 2))
+    }
 }
 
-/// Distance from a column's gate centre to the cell side.
-pub fn edge_margin(dims: &Dims, c: &Column) -> i64 {
-    let h = c.half_gate();
-    let activ = if c.n.is_some() || c.p.is_some() { dims.activ_end(h) } else { h };
-    dims.up(activ + dims.activ_space / 2).max(dims.up(dims.poly_pad() / 2 + dims.poly_space / 2))
-}
-
+/// A column at its gate centre, its fingers' sides as placed.
 #[derive(Debug, Clone)]
 pub struct Placed {
     pub column: Column,
     pub x: i64,
-    pub flipped: bool,
 }
 
 #[derive(Debug, Clone)]
 pub struct Placement {
     pub placed: Vec<Placed>,
     pub width: i64,
-    pub status: String,
-    pub variables: usize,
-    pub constraints: usize,
-    pub deterministic_time: f64,
+    pub solves: Vec<Solve>,
 }
 
-struct Diffusion {
-    column: usize,
-    channel: Channel,
-    /// -1 for the left side of the unflipped finger, +1 for the right
-    side: i64,
-    w: i64,
+/// Two finger sides of a sensitive pair and the least distance between their diffusion
+/// centres, in grid units. The centre of a side is x + side k - 2 side k flip.
+struct Apart {
+    label: String,
+    ends: [(usize, i64, i64); 2],
+    least: i64,
+    across: bool,
+}
+
+/// Everything the placement models share.
+struct Problem {
+    fingers: Vec<(Channel, Finger)>,
+    rows: Vec<Vec<usize>>,
+    costs: Vec<(usize, bool, usize, bool, i64)>,
+    margins: Vec<i64>,
+    apart: Vec<Apart>,
+    /// Gate centre to the centre of a side's diffusion, in grid units
+    reach: Vec<i64>,
+    site: i64,
+    x_top: i64,
+}
+
+struct Vars {
+    sites: usize,
+    xs: Vec<usize>,
+    flips: Vec<usize>,
+    pairs: Vec<(usize, usize, usize)>,
+    /// Arc literals by (tail, head), each a (finger, flipped) node or None for the end node
+    arcs: BTreeMap<(Option<(usize, bool)>, Option<(usize, bool)>), usize>,
+}
+
+impl Problem {
+    fn new(netlist: &Netlist, cell: &CellFile, template: &Template, dims: &Dims) -> Result<Problem, String> {
+        let fingers = fingers(netlist, template, dims)?;
+        let spacing = Spacing::new(dims, netlist, &fingers);
+        let g = dims.grid;
+        let unit = |nm: i64| (nm + g - 1) / g;
+        let count = fingers.len();
+        let columns: Vec<Column> = fingers.iter().map(|(channel, f)| alone(*channel, f)).collect();
+        let margins: Vec<i64> = columns.iter().map(|c| unit(spacing.margin(c))).collect();
+        let rows: Vec<Vec<usize>> = CHANNELS.iter().map(|&ch| (0..count).filter(|&i| fingers[i].0 == ch).collect()).collect();
+
+        // arc costs within each row, between (finger, flip) nodes
+        let mut costs = Vec::new();
+        for row in &rows {
+            for &a in row {
+                for &b in row {
+                    if a == b {
+                        continue;
+                    }
+                    for fa in [false, true] {
+                        for fb in [false, true] {
+                            costs.push((a, fa, b, fb, unit(spacing.between(&columns[a], fa, &columns[b], fb))));
+                        }
+                    }
+                }
+            }
+        }
+
+        // A side's diffusion runs from its gate edge outwards to where a contacted Activ ends.
+        let extent = dims.activ_end(0);
+        let reach: Vec<i64> = fingers.iter().map(|(_, f)| f.l / 2 + extent / 2).collect();
+        let s = template.sensitive_spacing;
+        let mut apart = Vec::new();
+        for [a, b] in &cell.sensitive {
+            let (ga, gb) = (cell.group(a), cell.group(b));
+            let sides = |group: &[String]| -> Vec<(usize, i64)> {
+                let mut out = Vec::new();
+                for (i, (_, f)) in fingers.iter().enumerate() {
+                    for (side, net) in [(-1, &f.left), (1, &f.right)] {
+                        if group.contains(net) {
+                            out.push((i, side));
+                        }
+                    }
+                }
+                out
+            };
+            for (fa, sa) in sides(&ga) {
+                for (fb, sb) in sides(&gb) {
+                    let (ca, cb) = (fingers[fa].0, fingers[fb].0);
+                    let dy = if ca == cb {
+                        0
+                    } else {
+                        let (n, p) = if ca == Channel::N { (fa, fb) } else { (fb, fa) };
+                        finger_span(template, Channel::P, fingers[p].1.w).0 - finger_span(template, Channel::N, fingers[n].1.w).1
+                    };
+                    if dy >= s {
+                        continue;
+                    }
+                    let dx = ((s * s - dy * dy) as f64).sqrt().ceil() as i64;
+                    // a reach off the grid costs one more unit at each end
+                    let off = (reach[fa] % g != 0) as i64 + (reach[fb] % g != 0) as i64;
+                    apart.push(Apart {
+                        label: format!("{a}_{b}"),
+                        ends: [(fa, sa, reach[fa] / g), (fb, sb, reach[fb] / g)],
+                        least: unit(dx + extent) + off,
+                        across: ca != cb,
+                    });
+                }
+            }
+        }
+
+        let site = template.site_width / g;
+        let widest = costs.iter().map(|c| c.4).chain(margins.iter().copied()).max().unwrap_or(0);
+        let room = count as i64 * (widest + unit(s + extent)) + 2 * widest;
+        let x_top = (room / site + 1) * site;
+        let reach = reach.iter().map(|r| r / g).collect();
+        Ok(Problem { fingers, rows, costs, margins, apart, reach, site, x_top })
+    }
+
+    /// The model of the rows in `channels`, without an objective.
+    fn model(&self, name: &str, channels: &[Channel]) -> (Model, Vars) {
+        let (site, x_top) = (self.site, self.x_top);
+        let count = self.fingers.len();
+        let included = |f: usize| channels.contains(&self.fingers[f].0);
+        let mut m = Model::new(name);
+        let sites = m.int("sites", 1, x_top / site);
+        let mut arc_vars = BTreeMap::new();
+        let xs: Vec<usize> = (0..count).map(|f| m.int(&format!("x{f}"), self.margins[f], x_top)).collect();
+        let flips: Vec<usize> = (0..count).map(|f| m.bool(&format!("flip{f}"))).collect();
+        for f in (0..count).filter(|&f| included(f)) {
+            m.linear(&[(xs[f], 1), (sites, -site)], -x_top, -self.margins[f], &[]);
+        }
+        // A placement and its mirror image are one answer, so one finger keeps to the left half,
+        // the first of the n-channel row wherever that row is in the model.
+        if let Some(&f) = self.rows.iter().flatten().find(|&&f| included(f)) {
+            m.linear(&[(xs[f], 2), (sites, -site)], -2 * x_top, 0, &[]);
+        }
+
+        // Each row is a circuit through one node of each finger and an end node. The chosen arcs
+        // and margins add up to no more than the width, which gives the relaxation its bound.
+        for (row, &channel) in self.rows.iter().zip(CHANNELS.iter()) {
+            if row.is_empty() || !channels.contains(&channel) {
+                continue;
+            }
+            let index: BTreeMap<usize, usize> = row.iter().enumerate().map(|(i, &f)| (f, i)).collect();
+            let node = |f: usize, flipped: bool| 1 + 2 * index[&f] + flipped as usize;
+            let mut arcs: Vec<(usize, usize, Lit)> = Vec::new();
+            let mut width_terms: Vec<(usize, i64)> = vec![(sites, -site)];
+            for &f in row {
+                arcs.push((node(f, false), node(f, false), Lit::Pos(flips[f])));
+                arcs.push((node(f, true), node(f, true), Lit::Neg(flips[f])));
+                for flipped in [false, true] {
+                    let first = m.bool(&format!("first{f}_{}", flipped as u8));
+                    let last = m.bool(&format!("last{f}_{}", flipped as u8));
+                    arcs.push((0, node(f, flipped), Lit::Pos(first)));
+                    arcs.push((node(f, flipped), 0, Lit::Pos(last)));
+                    arc_vars.insert((None, Some((f, flipped))), first);
+                    arc_vars.insert((Some((f, flipped)), None), last);
+                    width_terms.push((first, self.margins[f]));
+                    width_terms.push((last, self.margins[f]));
+                }
+            }
+            for &(a, fa, b, fb, d) in self.costs.iter().filter(|c| index.contains_key(&c.0)) {
+                let next = m.bool(&format!("next{a}_{}_{b}_{}", fa as u8, fb as u8));
+                arcs.push((node(a, fa), node(b, fb), Lit::Pos(next)));
+                arc_vars.insert((Some((a, fa)), Some((b, fb))), next);
+                m.linear(&[(xs[b], 1), (xs[a], -1)], d, x_top, &[Lit::Pos(next)]);
+                width_terms.push((next, d));
+            }
+            m.circuit(&arcs);
+            m.linear(&width_terms, -2 * x_top * (count as i64 + 1), 0, &[]);
+        }
+
+        // an n-channel and a p-channel finger of one gate net may share a column
+        let mut pairs = Vec::new();
+        if channels.len() == 2 {
+            for &i in &self.rows[0] {
+                for &j in &self.rows[1] {
+                    let (a, b) = (&self.fingers[i].1, &self.fingers[j].1);
+                    if a.gate == b.gate && a.l == b.l {
+                        let together = m.bool(&format!("column{i}_{j}"));
+                        m.linear(&[(xs[i], 1), (xs[j], -1)], 0, 0, &[Lit::Pos(together)]);
+                        pairs.push((i, j, together));
+                    }
+                }
+            }
+            for f in 0..count {
+                let mine: Vec<Lit> = pairs.iter().filter(|p| p.0 == f || p.1 == f).map(|p| Lit::Pos(p.2)).collect();
+                if mine.len() > 1 {
+                    m.at_most_one(&mine);
+                }
+            }
+        }
+
+        // sensitive pairs, joined diffusions included
+        for apart in &self.apart {
+            let [(fa, sa, ka), (fb, sb, kb)] = apart.ends;
+            if !included(fa) || !included(fb) {
+                continue;
+            }
+            let mut terms = vec![(xs[fa], 1), (flips[fa], -2 * sa * ka), (xs[fb], -1), (flips[fb], 2 * sb * kb)];
+            merge(&mut terms);
+            let constant = sa * ka - sb * kb;
+            let order = m.bool(&format!("apart_{}", apart.label));
+            let big = 8 * x_top;
+            m.linear(&terms, apart.least - constant, big, &[Lit::Pos(order)]);
+            m.linear(&terms, -big, -apart.least - constant, &[Lit::Neg(order)]);
+        }
+        (m, Vars { sites, xs, flips, pairs, arcs: arc_vars })
+    }
+
+    /// Gate and diffusion centres of every net but the supplies, as (terms, constant).
+    fn terminals(&self, v: &Vars) -> BTreeMap<&str, Vec<(Vec<(usize, i64)>, i64)>> {
+        let mut out: BTreeMap<&str, Vec<(Vec<(usize, i64)>, i64)>> = BTreeMap::new();
+        for (f, (_, finger)) in self.fingers.iter().enumerate() {
+            out.entry(&finger.gate).or_default().push((vec![(v.xs[f], 1)], 0));
+            let k = self.reach[f];
+            for (side, net) in [(-1, &finger.left), (1, &finger.right)] {
+                out.entry(net).or_default().push((vec![(v.xs[f], 1), (v.flips[f], -2 * side * k)], side * k));
+            }
+        }
+        out.retain(|net, ends| !Netlist::is_supply(net) && ends.len() > 1);
+        out
+    }
 }
 
 pub fn place(
     name: &str,
-    columns: &[Column],
+    netlist: &Netlist,
     cell: &CellFile,
     template: &Template,
     dims: &Dims,
     solver: &Solver,
 ) -> Result<Placement, String> {
-    if columns.is_empty() {
+    let problem = Problem::new(netlist, cell, template, dims)?;
+    if problem.fingers.is_empty() {
         return Err(format!("{name}: no devices to place"));
     }
-    let g = dims.grid;
-    let count = columns.len();
-    let unit = |nm: i64| (nm + g - 1) / g;
-    let site = template.site_width / g;
-    let longest: i64 = columns
-        .iter()
-        .map(|c| spacing(dims, c, false, c, true).max(spacing(dims, c, false, c, false)))
-        .sum::<i64>()
-        + 2 * columns.iter().map(|c| edge_margin(dims, c)).max().unwrap()
-        + template.sensitive_spacing * 2 * (cell.sensitive.len() as i64 + 1);
-    let most_sites = unit(longest) / site + 2;
-    let x_top = most_sites * site;
 
-    let mut m = Model::new(&format!("{name}.place"));
-    let sites = m.int("sites", 1, most_sites);
-    let xs: Vec<usize> = (0..count).map(|i| m.int(&format!("x{i}"), 0, x_top)).collect();
-    let flips: Vec<usize> = (0..count).map(|i| m.bool(&format!("flip{i}"))).collect();
-
-    // cell sides
-    for (i, c) in columns.iter().enumerate() {
-        let margin = unit(edge_margin(dims, c));
-        m.linear(&[(xs[i], 1)], margin, x_top, &[]);
-        m.linear(&[(xs[i], 1), (sites, -site)], -x_top, -margin, &[]);
-    }
-
-    // order: a circuit through the columns and one end node
-    let end = count;
-    let mut arcs = Vec::new();
-    for i in 0..count {
-        let first = m.bool(&format!("first{i}"));
-        let last = m.bool(&format!("last{i}"));
-        arcs.push((end, i, Lit::Pos(first)));
-        arcs.push((i, end, Lit::Pos(last)));
-        for j in 0..count {
-            if i == j {
-                continue;
-            }
-            let next = m.bool(&format!("next{i}_{j}"));
-            arcs.push((i, j, Lit::Pos(next)));
-            for fa in [false, true] {
-                for fb in [false, true] {
-                    let d = unit(spacing(dims, &columns[i], fa, &columns[j], fb));
-                    let la = if fa { Lit::Pos(flips[i]) } else { Lit::Neg(flips[i]) };
-                    let lb = if fb { Lit::Pos(flips[j]) } else { Lit::Neg(flips[j]) };
-                    m.linear(&[(xs[j], 1), (xs[i], -1)], d, x_top, &[Lit::Pos(next), la, lb]);
-                }
-            }
-        }
-    }
-    m.circuit(&arcs);
-
-    // sensitive pairs
-    let mut diffusions: BTreeMap<&str, Vec<Diffusion>> = BTreeMap::new();
-    for (i, c) in columns.iter().enumerate() {
-        for channel in CHANNELS {
-            if let Some(f) = c.finger(channel) {
-                for (side, net) in [(-1, &f.left), (1, &f.right)] {
-                    diffusions.entry(net.as_str()).or_default().push(Diffusion { column: i, channel, side, w: f.w });
-                }
-            }
-        }
-    }
-    let extent = dims.cnt_to_gate + dims.cnt / 2;
-    for [a, b] in &cell.sensitive {
-        for da in diffusions.get(a.as_str()).into_iter().flatten() {
-            for db in diffusions.get(b.as_str()).into_iter().flatten() {
-                let dy = if da.channel == db.channel {
-                    0
-                } else {
-                    let (n, p) = if da.channel == Channel::N { (da, db) } else { (db, da) };
-                    finger_span(template, Channel::P, p.w).0 - finger_span(template, Channel::N, n.w).1
-                };
-                let s = template.sensitive_spacing;
-                if dy >= s {
-                    continue;
-                }
-                let dx = ((s * s - dy * dy) as f64).sqrt().ceil() as i64 + 2 * extent;
-                let d = unit(dx);
-                let ca = dims.contact_offset(columns[da.column].half_gate());
-                let cb = dims.contact_offset(columns[db.column].half_gate());
-                // position = x + side c - 2 side c flip, in grid units
-                let (sa, sb) = (da.side * unit(ca), db.side * unit(cb));
-                let order = m.bool(&format!("apart_{a}_{b}"));
-                let mut terms = vec![(xs[da.column], 1), (flips[da.column], -2 * sa), (xs[db.column], -1), (flips[db.column], 2 * sb)];
-                merge(&mut terms);
-                let constant = sa - sb;
-                m.linear(&terms, d - constant, 4 * x_top, &[Lit::Pos(order)]);
-                m.linear(&terms, -4 * x_top, -d - constant, &[Lit::Neg(order)]);
-            }
+    // Least width first. Where no sensitive pair reaches across, the rows are proven one at a time.
+    let mut solves = Vec::new();
+    let mut least = 1;
+    let mut found: BTreeMap<usize, (i64, bool)> = BTreeMap::new();
+    let joint = problem.apart.iter().any(|a| a.across);
+    let groups: Vec<(&str, Vec<Channel>)> =
+        if joint { vec![("place", CHANNELS.to_vec())] } else { vec![("place_n", vec![Channel::N]), ("place_p", vec![Channel::P])] };
+    for (suffix, channels) in &groups {
+        let (mut m, v) = problem.model(&format!("{name}.{suffix}"), channels);
+        m.minimise(&[(v.sites, 1)]);
+        let reply = solver.solve(&m, WIDTH_LIMIT, &["OPTIMAL"])?;
+        least = least.max(reply.value(v.sites));
+        solves.push(reply.record(&m.name));
+        for f in problem.rows.iter().zip(CHANNELS).filter(|(_, c)| channels.contains(c)).flat_map(|(r, _)| r.iter()) {
+            found.insert(*f, (reply.value(v.xs[*f]), reply.value(v.flips[*f]) != 0));
         }
     }
 
-    let weight = (count as i64 + 1) * x_top + 1;
-    let mut objective = vec![(sites, weight)];
-    objective.extend(xs.iter().map(|&x| (x, 1)));
+    // Then, at that width, the rows that share the most columns and span the nets least. This
+    // tie-break does not prove OPTIMAL within reach, so it takes the best answer found within its
+    // deterministic limit, which is the same on every run.
+    let (mut m, v) = problem.model(&format!("{name}.order"), &CHANNELS);
+    m.linear(&[(v.sites, 1)], least, least, &[]);
+    let mut objective = Vec::new();
+    let mut heaviest = 0;
+    for (net, ends) in problem.terminals(&v) {
+        // Nets with more terminals weigh more, which favours the storage ring and the clock.
+        let lo = m.int(&format!("lo_{net}"), -problem.x_top, problem.x_top);
+        let hi = m.int(&format!("hi_{net}"), -problem.x_top, problem.x_top);
+        for (terms, constant) in &ends {
+            let mut below = terms.clone();
+            below.push((lo, -1));
+            m.linear(&below, -*constant, 4 * problem.x_top, &[]);
+            let mut above = terms.clone();
+            above.push((hi, -1));
+            m.linear(&above, -4 * problem.x_top, -*constant, &[]);
+        }
+        let weight = ends.len() as i64;
+        heaviest += weight;
+        objective.push((hi, weight));
+        objective.push((lo, -weight));
+    }
+    // One more shared column outweighs any change of span.
+    for &(_, _, together) in &v.pairs {
+        objective.push((together, -2 * heaviest * problem.x_top));
+    }
     m.minimise(&objective);
-
-    let reply: Reply = solver.solve(&m, 30.0, &["OPTIMAL"])?;
-    let mut order = Vec::new();
-    let mut at = end;
-    for _ in 0..count {
-        let next = arcs
-            .iter()
-            .find(|(t, h, l)| *t == at && *h != end && reply.is(*l))
-            .map(|a| a.1)
-            .ok_or_else(|| format!("{name}: placement circuit is broken"))?;
-        order.push(next);
-        at = next;
+    // start from the rows of the width solves
+    for row in &problem.rows {
+        let mut order: Vec<usize> = row.clone();
+        order.sort_by_key(|f| found[f].0);
+        let nodes: Vec<Option<(usize, bool)>> =
+            std::iter::once(None).chain(order.iter().map(|&f| Some((f, found[&f].1)))).chain(std::iter::once(None)).collect();
+        for (&arc, &var) in &v.arcs {
+            let chosen = row.contains(&arc.0.or(arc.1).unwrap().0) && nodes.windows(2).any(|w| (w[0], w[1]) == arc);
+            if row.contains(&arc.0.or(arc.1).unwrap().0) {
+                m.hint(var, chosen as i64);
+            }
+        }
+        for &f in row {
+            m.hint(v.xs[f], found[&f].0);
+            m.hint(v.flips[f], found[&f].1 as i64);
+        }
     }
-    let placed = order
-        .into_iter()
-        .map(|i| Placed { column: columns[i].clone(), x: reply.value(xs[i]) * g, flipped: reply.value(flips[i]) != 0 })
-        .collect();
-    let sites_used = reply.value(sites);
-    Ok(Placement {
-        placed,
-        width: sites_used * template.site_width,
-        status: reply.status.clone(),
-        variables: reply.variables,
-        constraints: reply.constraints,
-        deterministic_time: reply.deterministic_time,
-    })
+    for &(_, _, together) in &v.pairs {
+        m.hint(together, 0);
+    }
+    let reply = solver.solve(&m, ORDER_LIMIT, &["OPTIMAL", "FEASIBLE"])?;
+    solves.push(reply.record(&m.name));
+
+    let placed = decode(&reply, &problem.fingers, &v, dims.grid);
+    Ok(Placement { placed, width: least * template.site_width, solves })
+}
+
+/// Columns in x order, each finger turned as placed.
+fn decode(reply: &Reply, fingers: &[(Channel, Finger)], v: &Vars, g: i64) -> Vec<Placed> {
+    let Vars { xs, flips, pairs, .. } = v;
+    let turned = |f: usize| -> Column {
+        let (channel, finger) = &fingers[f];
+        let mut finger = finger.clone();
+        if reply.value(flips[f]) != 0 {
+            std::mem::swap(&mut finger.left, &mut finger.right);
+        }
+        alone(*channel, &finger)
+    };
+    let mut placed = Vec::new();
+    let mut taken = vec![false; fingers.len()];
+    for &(i, j, together) in pairs.iter() {
+        if reply.value(together) != 0 {
+            let p = turned(j).p;
+            placed.push(Placed { column: Column { p, ..turned(i) }, x: reply.value(xs[i]) * g });
+            taken[i] = true;
+            taken[j] = true;
+        }
+    }
+    for f in 0..fingers.len() {
+        if !taken[f] {
+            placed.push(Placed { column: turned(f), x: reply.value(xs[f]) * g });
+        }
+    }
+    placed.sort_by_key(|p| (p.x, p.column.p.is_some()));
+    placed
 }
 
 fn merge(terms: &mut Vec<(usize, i64)>) {
@@ -308,44 +523,88 @@ mod tests {
     use super::*;
     use crate::cell::tests::{case, kit};
     use crate::solver::tests::solver;
+    use std::path::Path;
 
     fn placed(name: &str, description: &str) -> Result<Placement, String> {
         let k = kit();
         let (netlist, cell) = case(name, description);
-        let columns = columns(&netlist, &k.template, &k.dims).unwrap();
-        place(name, &columns, &cell, &k.template, &k.dims, &solver(description))
+        place(name, &netlist, &cell, &k.template, &k.dims, &solver(description))
+    }
+
+    fn fingers_of(name: &str) -> (crate::cell::tests::Kit, Netlist, Vec<(Channel, Finger)>) {
+        let k = kit();
+        let (netlist, _) = case(name, name);
+        let f = fingers(&netlist, &k.template, &k.dims).unwrap();
+        (k, netlist, f)
+    }
+
+    fn status(p: &Placement) -> Vec<&str> {
+        p.solves.iter().map(|s| s.status.as_str()).collect()
     }
 
     #[test]
     fn spacings_by_hand() {
         // contacted shared junction 0.13 + 2 x 0.11 + 0.16, a break 2 x 0.405 + 0.21, one row only 0.405 + 0.07 + 0.065
-        let k = kit();
-        let (netlist, _) = case("two_inverters", "two_inverters");
-        let c = columns(&netlist, &k.template, &k.dims).unwrap();
-        let (a, b) = (&c[0], &c[1]);
-        assert_eq!(spacing(&k.dims, a, true, b, false), 510);
-        assert_eq!(spacing(&k.dims, a, false, b, false), 1020);
+        let (k, netlist, f) = fingers_of("two_inverters");
+        let spacing = Spacing::new(&k.dims, &netlist, &f);
+        let column = |i: usize, j: usize| Column { gate: f[i].1.gate.clone(), n: Some(f[i].1.clone()), p: Some(f[j].1.clone()) };
+        let (a, b) = (&column(0, 1), &column(2, 3));
+        assert_eq!((a.gate.as_str(), b.gate.as_str()), ("A", "B"));
+        assert_eq!(spacing.between(a, true, b, false), 510);
+        assert_eq!(spacing.between(a, false, b, false), 1020);
         let n_only = Column { gate: "A".into(), n: a.n.clone(), p: None };
         let p_only = Column { gate: "B".into(), n: None, p: b.p.clone() };
-        assert_eq!(spacing(&k.dims, &n_only, false, &p_only, false), 540);
-        assert_eq!(spacing(&k.dims, &p_only, false, &n_only, false), 540);
+        assert_eq!(spacing.between(&n_only, false, &p_only, false), 540);
+        assert_eq!(spacing.between(&p_only, false, &n_only, false), 540);
+    }
+
+    #[test]
+    fn uncontacted_junction_by_hand() {
+        // nand2's mid joins MN0 and MN1 alone: a pad of 0.30 and Gat.b beside a 0.13 line, 0.15 + 0.18 + 0.065
+        let (k, netlist, f) = fingers_of("nand2");
+        let spacing = Spacing::new(&k.dims, &netlist, &f);
+        let n = |i: usize| Column { gate: f[i].1.gate.clone(), n: Some(f[i].1.clone()), p: None };
+        // MN0 is Y A mid, facing mid on its left, and MN1 is mid B VSS, facing VSS on its left
+        assert_eq!(spacing.between(&n(1), false, &n(0), false), 395);
+        assert_eq!(spacing.between(&n(0), true, &n(1), true), 395);
+        // the other order faces Y with VSS, a break
+        assert_eq!(spacing.between(&n(0), false, &n(1), false), 1020);
     }
 
     #[test]
     fn nand2_shares_and_flips() {
         let p = placed("nand2", "nand2").unwrap();
-        assert_eq!(p.status, "OPTIMAL");
+        assert_eq!(status(&p), ["OPTIMAL", "OPTIMAL", "OPTIMAL"]);
         assert_eq!(p.placed.len(), 2);
         // shared junctions in both rows: gates one contacted pitch apart, four sites
         assert_eq!(p.placed[1].x - p.placed[0].x, 510);
         assert_eq!(p.width / 480, 4);
         // MP1 is written drain-last, so one of the columns turns to share Y and VDD
-        let (a, b) = (&p.placed[0], &p.placed[1]);
-        let n_right = sides(a.column.n.as_ref().unwrap(), a.flipped).1;
-        let n_left = sides(b.column.n.as_ref().unwrap(), b.flipped).0;
-        let p_right = sides(a.column.p.as_ref().unwrap(), a.flipped).1;
-        let p_left = sides(b.column.p.as_ref().unwrap(), b.flipped).0;
-        assert_eq!((n_right, p_right), (n_left, p_left));
+        let (a, b) = (&p.placed[0].column, &p.placed[1].column);
+        let right = |f: &Option<Finger>| f.as_ref().unwrap().right.clone();
+        let left = |f: &Option<Finger>| f.as_ref().unwrap().left.clone();
+        assert_eq!((right(&a.n), right(&a.p)), (left(&b.n), left(&b.p)));
+    }
+
+    /// Diffusion intervals of a net in one channel: from the gate edge outwards by the contacted Activ end.
+    fn diffusions(p: &Placement, channel: Channel, net: &str, reach: i64) -> Vec<(i64, i64)> {
+        let mut out = Vec::new();
+        for placed in &p.placed {
+            let Some(f) = placed.column.finger(channel) else { continue };
+            let h = f.l / 2;
+            let (l, r) = (&f.left, &f.right);
+            if l == net {
+                out.push((placed.x - h - reach, placed.x - h));
+            }
+            if r == net {
+                out.push((placed.x + h, placed.x + h + reach));
+            }
+        }
+        out
+    }
+
+    fn gap(a: (i64, i64), b: (i64, i64)) -> i64 {
+        (b.0 - a.1).max(a.0 - b.1)
     }
 
     #[test]
@@ -354,23 +613,13 @@ mod tests {
         let kept = placed("two_inverters", "two_inverters_sensitive").unwrap();
         assert_eq!(free.width / 480, 4);
         assert!(kept.width / 480 > free.width / 480, "{} sites with the pair, {} without", kept.width / 480, free.width / 480);
-        // the outputs' diffusions stand at least 2.0 um apart, edge to edge
-        let k = kit();
-        let offset = k.dims.contact_offset(65);
-        let extent = k.dims.cnt_to_gate + k.dims.cnt / 2;
-        let at = |net: &str| -> Vec<i64> {
-            kept.placed.iter().flat_map(|p| {
-                let f = p.column.n.as_ref().unwrap();
-                let (l, r) = sides(f, p.flipped);
-                let mut xs = Vec::new();
-                if l == net { xs.push(p.x - offset); }
-                if r == net { xs.push(p.x + offset); }
-                xs
-            }).collect()
-        };
-        for y in at("Y") {
-            for z in at("Z") {
-                assert!((y - z).abs() - 2 * extent >= 2000, "Y at {y}, Z at {z}");
+        // the outputs' diffusions stand at least 2.0 um apart in each row
+        let reach = kit().dims.activ_end(0);
+        for channel in CHANNELS {
+            for y in diffusions(&kept, channel, "Y", reach) {
+                for z in diffusions(&kept, channel, "Z", reach) {
+                    assert!(gap(y, z) >= 2000, "{channel:?}: Y at {y:?}, Z at {z:?}");
+                }
             }
         }
     }
@@ -379,5 +628,115 @@ mod tests {
     fn impossible_pair_fails_the_cell_named() {
         let err = placed("two_inverters", "one_device_pair").unwrap_err();
         assert!(err.contains("two_inverters.place") && err.contains("INFEASIBLE"), "{err}");
+    }
+
+    /// Least width of one row by exhaustive search over orders and flips (Held and Karp), without sensitive pairs.
+    fn least_row_width(row: &[(Channel, Finger)], spacing: &Spacing) -> i64 {
+        let columns: Vec<Column> = row.iter().map(|(c, f)| alone(*c, f)).collect();
+        let count = columns.len();
+        let full = (1usize << count) - 1;
+        let mut best = vec![i64::MAX; (full + 1) * count * 2];
+        let at = |set: usize, last: usize, flip: usize| (set * count + last) * 2 + flip;
+        for c in 0..count {
+            for flip in 0..2 {
+                best[at(1 << c, c, flip)] = spacing.margin(&columns[c]);
+            }
+        }
+        for set in 1..=full {
+            for last in (0..count).filter(|&c| set & (1 << c) != 0) {
+                for flip in 0..2 {
+                    let here = best[at(set, last, flip)];
+                    if here == i64::MAX {
+                        continue;
+                    }
+                    for next in (0..count).filter(|&c| set & (1 << c) == 0) {
+                        for nf in 0..2 {
+                            let d = here + spacing.between(&columns[last], flip == 1, &columns[next], nf == 1);
+                            let slot = &mut best[at(set | (1 << next), next, nf)];
+                            *slot = (*slot).min(d);
+                        }
+                    }
+                }
+            }
+        }
+        (0..count)
+            .flat_map(|c| (0..2).map(move |flip| (c, flip)))
+            .map(|(c, flip)| best[at(full, c, flip)].saturating_add(spacing.margin(&columns[c])))
+            .min()
+            .unwrap()
+    }
+
+    #[test]
+    fn thirteen_columns_at_the_searched_width() {
+        // 11 uncontacted junctions of 0.395 um, VSS shared at 0.51 um and two margins of 0.51 um
+        // make 5.875 um, so 13 sites; the search over all orders agrees
+        let (k, netlist, f) = fingers_of("two_chains");
+        let spacing = Spacing::new(&k.dims, &netlist, &f);
+        assert_eq!(f.len(), 13);
+        assert_eq!(least_row_width(&f, &spacing), 5875);
+        let free = placed("two_chains", "two_chains").unwrap();
+        assert_eq!(status(&free)[..2], ["OPTIMAL", "OPTIMAL"]);
+        assert_eq!(free.width, 13 * 480);
+    }
+
+    #[test]
+    fn thirteen_columns_with_a_pair_by_hand() {
+        // Sharing VSS leaves a1 and b1 0.98 um apart between centres against 2.34 um, and closing
+        // that costs 1.36 um more (7.235 um, 16 sites). Breaking between the chains instead costs
+        // 1.02 um for 0.395 um: 6.385 um, 14 sites.
+        let p = placed("two_chains", "two_chains_sensitive").unwrap();
+        assert_eq!(status(&p)[..2], ["OPTIMAL", "OPTIMAL"]);
+        assert_eq!(p.width, 14 * 480);
+        let reach = kit().dims.activ_end(0);
+        for a in diffusions(&p, Channel::N, "a1", reach) {
+            for b in diffusions(&p, Channel::N, "b1", reach) {
+                assert!(gap(a, b) >= 2000, "a1 at {a:?}, b1 at {b:?}");
+            }
+        }
+    }
+
+    fn dice() -> (Netlist, CellFile) {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
+        let netlist = Netlist::load(&root.join("ectal_dice_1.cdl")).unwrap();
+        let cell = CellFile::load(&root.join("ectal_dice_1.toml")).unwrap();
+        (netlist, cell)
+    }
+
+    #[test]
+    fn dice_least_width_with_and_without_pairs() {
+        let k = kit();
+        let (netlist, cell) = dice();
+        let free = CellFile { sensitive: Vec::new(), ..cell.clone() };
+        let with = place("dice_pairs", &netlist, &cell, &k.template, &k.dims, &solver("dice_pairs")).unwrap();
+        let without = place("dice_free", &netlist, &free, &k.template, &k.dims, &solver("dice_free")).unwrap();
+        for p in [&with, &without] {
+            for s in &p.solves {
+                println!("{} sites: {s}", p.width / 480);
+            }
+            assert_eq!(status(p)[..2], ["OPTIMAL", "OPTIMAL"]);
+        }
+        assert_eq!((with.width / 480, without.width / 480), (19, 18));
+        let reach = k.dims.activ_end(0);
+        for [a, b] in &cell.sensitive {
+            for channel in CHANNELS {
+                for na in cell.group(a) {
+                    for nb in cell.group(b) {
+                        for da in diffusions(&with, channel, &na, reach) {
+                            for db in diffusions(&with, channel, &nb, reach) {
+                                assert!(gap(da, db) >= 2000, "{na} at {da:?} and {nb} at {db:?}");
+                            }
+                        }
+                    }
+                }
+            }
+        }
+
+        // The routing of the DICE, q0 to q3 and CLK among its nets, is a listed miss while it fails.
+        let pending = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
+        let listed = pending.lines().any(|l| l.starts_with("miss:dice_routes "));
+        match crate::cell::finish(netlist, &cell, with, &k.template, &k.dims, &solver("dice_route")) {
+            Ok(_) => assert!(!listed, "ectal_dice_1 routes, so miss:dice_routes leaves signoff/pending"),
+            Err(e) => assert!(listed, "ectal_dice_1 does not route and miss:dice_routes is not listed: {e}"),
+        }
     }
 }

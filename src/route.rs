@@ -1,19 +1,23 @@
-//! The routing model of one cell.
+//! Routing of one cell.
 //!
-//! Metal1 runs on the template's horizontal tracks and in short vertical stubs over contact
-//! and gate columns, Metal2 on the vertical pin tracks, and Via1 where they cross. Every
-//! candidate piece is a Boolean per net. A single flow per net carries one unit from its root
-//! terminal to every other terminal and every chosen pin access point, and pieces of
-//! different nets that would break a Metal1, Metal2, Via1 or poly rule are excluded by
-//! clauses found from their geometry. Supply straps are fixed before routing.
+//! Candidate pieces cover Metal1 on the template's horizontal tracks and in vertical pieces at
+//! every column, Metal2 track and jog position, Metal2 on the pin tracks and along the Metal1
+//! tracks, Via1 where they cross, gate contacts, and poly joining neighbouring gates of one net.
+//! The nets first negotiate: each takes its cheapest tree while pieces that clash with other
+//! nets cost more, round after round, until no two nets clash. Each net's tree then starts the
+//! search of its own CP-SAT model, a flow of one unit from its root terminal to every other
+//! terminal and chosen pin access, over the pieces that no other net's metal excludes.
 
 use crate::devices::Devices;
 use crate::dims::Dims;
 use crate::geom::{too_close, Rect};
 use crate::netlist::{Channel, Netlist};
-use crate::solver::{Lit, Model, Solver};
+use crate::solver::{Lit, Model, Solve, Solver};
 use crate::template::Template;
 use std::collections::{BTreeMap, BTreeSet};
+
+/// Deterministic limit of the routing solve
+pub const ROUTE_LIMIT: f64 = 2.0;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Layer {
@@ -29,6 +33,8 @@ enum Node {
     M1(usize, usize),
     M2(usize, usize),
     Terminal(usize),
+    /// The far side of an access piece, for growing a tree
+    Access(usize),
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -36,6 +42,8 @@ enum Kind {
     Wire,
     /// A gate contact of gate line `usize`
     GatePad(usize),
+    /// Poly between two gate lines of one net
+    PolyJoin(usize, usize),
     /// A landing for the block router's Via1 on a pin
     Access,
 }
@@ -56,17 +64,59 @@ struct Piece {
 pub struct Routed {
     pub shapes: Vec<(Layer, Rect, String)>,
     pub access: Vec<(String, i64, i64)>,
-    pub status: String,
-    pub variables: usize,
-    pub constraints: usize,
-    pub deterministic_time: f64,
+    pub solves: Vec<Solve>,
 }
 
 struct Terminal {
     net: String,
-    /// M1 nodes it covers, or the gate line it belongs to
+    /// M1 nodes that a contact stack covers
     nodes: Vec<(usize, usize)>,
+    /// The gate line, for a gate
     gate: Option<usize>,
+    x: i64,
+}
+
+impl Terminal {
+    fn describe(&self) -> String {
+        let what = if self.gate.is_some() { "gate" } else { "diffusion" };
+        format!("the {what} at x {} nm", self.x)
+    }
+}
+
+pub struct Fixed {
+    pub metal1: Vec<(Rect, String)>,
+}
+
+/// Positions of the routing grid: Metal1 x positions, track ys and Metal2 tracks.
+struct Grid {
+    xs: Vec<i64>,
+    ys: Vec<i64>,
+    m2: Vec<i64>,
+    site: i64,
+}
+
+impl Grid {
+    fn new(devices: &Devices, width: i64, template: &Template, dims: &Dims) -> Grid {
+        let m2 = template.m2_tracks(width);
+        let mut xs: BTreeSet<i64> = devices.diffusions.iter().map(|d| d.x).collect();
+        xs.extend(devices.gates.iter().map(|g| g.x));
+        xs.extend(m2.iter().copied());
+        // jogs in wide gaps, one Metal1 pitch apart
+        let pitch = dims.stack_width() + dims.m1_space;
+        let known: Vec<i64> = xs.iter().copied().collect();
+        for pair in known.windows(2) {
+            let gaps = (pair[1] - pair[0]) / pitch;
+            for i in 1..gaps {
+                let x = pair[0] + (pair[1] - pair[0]) * i / gaps;
+                xs.insert(x / dims.grid * dims.grid);
+            }
+        }
+        Grid { xs: xs.into_iter().collect(), ys: template.m1_tracks.clone(), m2, site: template.site_width }
+    }
+
+    fn x(&self, x: i64) -> usize {
+        self.xs.binary_search(&x).unwrap()
+    }
 }
 
 fn spacing(dims: &Dims, layer: Layer) -> i64 {
@@ -83,10 +133,6 @@ fn clash(a: &[(Layer, Rect)], b: &[(Layer, Rect)], dims: &Dims) -> bool {
     a.iter().any(|(la, ra)| b.iter().any(|(lb, rb)| la == lb && too_close(ra, rb, spacing(dims, *la))))
 }
 
-pub struct Fixed {
-    pub metal1: Vec<(Rect, String)>,
-}
-
 #[allow(clippy::too_many_arguments)]
 pub fn route(
     name: &str,
@@ -98,104 +144,268 @@ pub fn route(
     dims: &Dims,
     solver: &Solver,
 ) -> Result<Routed, String> {
-    let wire = template_wire(dims);
-    let m2_tracks = template.m2_tracks(width);
-    let ys = &template.m1_tracks;
-    let mut stub_xs: BTreeSet<i64> = devices.diffusions.iter().map(|d| d.x).collect();
-    stub_xs.extend(devices.gates.iter().map(|g| g.x));
-    let mut xs: BTreeSet<i64> = stub_xs.clone();
-    xs.extend(m2_tracks.iter().copied());
-    let xs: Vec<i64> = xs.into_iter().collect();
-    let xi = |x: i64| xs.binary_search(&x).unwrap();
-    let m2i: BTreeMap<i64, usize> = m2_tracks.iter().enumerate().map(|(i, &x)| (x, i)).collect();
-    let stack_half = dims.stack_width() / 2;
-    let via_m1 = (dims.via + 2 * dims.via_endcap, dims.via + 2 * dims.m1_over_via.max((wire - dims.via) / 2));
-    let via_m2 = ((dims.via + 2 * dims.m2_over_via).max(dims.m2_width), dims.via + 2 * dims.via_endcap);
-    let m2_end = dims.via / 2 + dims.via_endcap;
+    let grid = Grid::new(devices, width, template, dims);
+    let terminals = terminals(name, devices, &grid)?;
+    let ports = netlist.signal_ports();
+    let mut nets: BTreeSet<String> = terminals.iter().map(|t| t.net.clone()).collect();
+    nets.extend(ports.iter().cloned());
+    let pieces = candidates(name, devices, fixed, &grid, &terminals, &nets.iter().cloned().collect::<Vec<_>>(), &ports, width, dims)?;
+    let shapes: Vec<Vec<(Layer, Rect)>> =
+        pieces.iter().map(|p| p.drawn.iter().chain(p.reserved.iter()).copied().collect()).collect();
+    let bounds: Vec<Rect> = shapes.iter().map(|s| bound(s)).collect();
+    let reach = [Layer::Poly, Layer::Cont, Layer::Metal1, Layer::Via1, Layer::Metal2].iter().map(|&l| spacing(dims, l)).max().unwrap();
 
-    // routed nets and their terminals
-    let mut terminals: Vec<Terminal> = Vec::new();
+    // pieces that no two nets may share
+    let mut order: Vec<usize> = (0..pieces.len()).collect();
+    order.sort_by_key(|&e| bounds[e].x0);
+    let mut clashes: Vec<Vec<usize>> = vec![Vec::new(); pieces.len()];
+    for (i, &a) in order.iter().enumerate() {
+        for &b in &order[i + 1..] {
+            if bounds[b].x0 > bounds[a].x1 + reach {
+                break;
+            }
+            if bounds[a].gap(&bounds[b]) < reach as f64 && clash(&shapes[a], &shapes[b], dims) {
+                clashes[a].push(b);
+                clashes[b].push(a);
+            }
+        }
+    }
+
+    // Every net takes its cheapest tree while the others' metal only costs more, and pieces that
+    // stay contested get dearer, until no two nets clash (negotiated congestion).
+    let nets: Vec<String> = nets.into_iter().collect();
+    let mut trees: Vec<Vec<usize>> = vec![Vec::new(); nets.len()];
+    let mut owners: Vec<BTreeSet<usize>> = vec![BTreeSet::new(); pieces.len()];
+    let mut history = vec![0i64; pieces.len()];
+    let mut pressure = 1;
+    let mut settled = false;
+    for _ in 0..NEGOTIATIONS {
+        for (n, net) in nets.iter().enumerate() {
+            for &e in &trees[n] {
+                owners[e].remove(&n);
+            }
+            let open: Vec<bool> = pieces.iter().map(|p| p.nets.contains(net)).collect();
+            let cost = |e: usize| {
+                let others = std::iter::once(e).chain(clashes[e].iter().copied()).filter(|&c| owners[c].iter().any(|&o| o != n)).count() as i64;
+                (pieces[e].cost + history[e] + 1).saturating_mul(1 + pressure * others).min(PRICIEST)
+            };
+            trees[n] = grow(net, &pieces, &open, &terminals, &ports, &cost).map_err(|why| format!("{name}: {why}"))?;
+            for &e in &trees[n] {
+                owners[e].insert(n);
+            }
+        }
+        let contested: Vec<usize> = (0..pieces.len())
+            .filter(|&e| !owners[e].is_empty() && clashes[e].iter().any(|&c| owners[c].iter().any(|o| !owners[e].contains(o))))
+            .collect();
+        if contested.is_empty() {
+            settled = true;
+            break;
+        }
+        // a contested piece costs at least one Metal1 pitch of wire more each round
+        for e in contested {
+            history[e] += pieces[e].cost.max((dims.stack_width() + dims.m1_space) / dims.grid);
+        }
+        pressure = (pressure * 3 / 2 + 1).min(MOST_PRESSURE);
+    }
+    if !settled {
+        return Err(format!("{name}: nets still clash after {NEGOTIATIONS} rounds of routing"));
+    }
+
+    // Each net's tree then starts the search of its own model, among the pieces left to it.
+    let mut solves = Vec::new();
+    let mut taken: Vec<(usize, String)> = Vec::new();
+    for (n, net) in nets.iter().enumerate() {
+        let others: BTreeSet<usize> = (0..nets.len()).filter(|&o| o != n).flat_map(|o| trees[o].iter().copied()).collect();
+        let open: Vec<bool> = (0..pieces.len())
+            .map(|e| pieces[e].nets.contains(net) && !others.contains(&e) && !clashes[e].iter().any(|c| others.contains(c)))
+            .collect();
+        let (mut m, var, edges) = model(name, net, &pieces, &open, &terminals, &ports)?;
+        let mine: Vec<usize> = (0..terminals.len()).filter(|&t| &terminals[t].net == net).collect();
+        let mut demands: BTreeMap<Node, i64> = mine[1..].iter().map(|&t| (Node::Terminal(t), 1)).collect();
+        for &e in trees[n].iter().filter(|&&e| pieces[e].kind == Kind::Access) {
+            *demands.entry(pieces[e].ends[0]).or_insert(0) += 1;
+        }
+        hint_tree(&mut m, &var, &edges, &trees[n], Node::Terminal(mine[0]), &demands);
+        let reply = solver.solve(&m, ROUTE_LIMIT, &["OPTIMAL", "FEASIBLE"])?;
+        solves.push(reply.record(&m.name));
+        trees[n] = var.iter().filter(|(_, &v)| reply.value(v) != 0).map(|(&e, _)| e).collect();
+        taken.extend(trees[n].iter().map(|&e| (e, net.clone())));
+    }
+    let (shapes, access) = decode(&pieces, &taken);
+    Ok(Routed { shapes, access, solves })
+}
+
+/// Rounds of negotiation before the routing gives up
+const NEGOTIATIONS: usize = 400;
+
+/// Dearest price of a piece while negotiating, far below where path costs could overflow
+const PRICIEST: i64 = 1 << 40;
+
+/// Most that each other net on a piece multiplies its price by; past this the history decides
+const MOST_PRESSURE: i64 = 64;
+
+fn bound(shapes: &[(Layer, Rect)]) -> Rect {
+    let empty = Rect { x0: i64::MAX / 4, y0: i64::MAX / 4, x1: i64::MIN / 4, y1: i64::MIN / 4 };
+    shapes.iter().fold(empty, |b, (_, r)| Rect {
+        x0: b.x0.min(r.x0),
+        y0: b.y0.min(r.y0),
+        x1: b.x1.max(r.x1),
+        y1: b.y1.max(r.y1),
+    })
+}
+
+/// Contact stacks of routed nets, and every gate line.
+fn terminals(name: &str, devices: &Devices, grid: &Grid) -> Result<Vec<Terminal>, String> {
+    let mut out = Vec::new();
     for d in &devices.diffusions {
         let Some(stack) = d.stack else { continue };
         if Netlist::is_supply(&d.net) {
             continue;
         }
-        let nodes = ys
+        let nodes = grid
+            .ys
             .iter()
             .enumerate()
             .filter(|(_, &y)| stack.y0 <= y && y <= stack.y1)
-            .map(|(k, _)| (xi(d.x), k))
+            .map(|(k, _)| (grid.x(d.x), k))
             .collect();
-        terminals.push(Terminal { net: d.net.clone(), nodes, gate: None });
+        out.push(Terminal { net: d.net.clone(), nodes, gate: None, x: d.x });
     }
     for (g, line) in devices.gates.iter().enumerate() {
         if Netlist::is_supply(&line.net) {
             return Err(format!("{name}: gate tied to {} is not supported", line.net));
         }
-        terminals.push(Terminal { net: line.net.clone(), nodes: Vec::new(), gate: Some(g) });
+        out.push(Terminal { net: line.net.clone(), nodes: Vec::new(), gate: Some(g), x: line.x });
     }
-    let ports = netlist.signal_ports();
-    let mut nets: BTreeSet<String> = terminals.iter().map(|t| t.net.clone()).collect();
-    nets.extend(ports.iter().cloned());
-    let nets: Vec<String> = nets.into_iter().collect();
+    Ok(out)
+}
 
-    // candidate pieces
+/// Every piece that some net may use, each with the nets that may use it.
+#[allow(clippy::too_many_arguments)]
+fn candidates(
+    name: &str,
+    devices: &Devices,
+    fixed: &Fixed,
+    grid: &Grid,
+    terminals: &[Terminal],
+    nets: &[String],
+    ports: &[String],
+    width: i64,
+    dims: &Dims,
+) -> Result<Vec<Piece>, String> {
+    let wire = template_wire(dims);
+    let (xs, ys) = (&grid.xs, &grid.ys);
+    let stack_half = dims.stack_width() / 2;
+    let via_m1 = (dims.via + 2 * dims.via_endcap, dims.via + 2 * dims.m1_over_via.max((wire - dims.via) / 2));
+    let via_m2 = ((dims.via + 2 * dims.m2_over_via).max(dims.m2_width), dims.via + 2 * dims.via_endcap);
+    let m2_end = dims.via / 2 + dims.via_endcap;
     let mut pieces: Vec<Piece> = Vec::new();
-    let everyone = nets.clone();
+    let everyone = nets.to_vec();
+    let wire_piece = |ends: Vec<Node>, drawn: Vec<(Layer, Rect)>, cost: i64| Piece {
+        kind: Kind::Wire,
+        ends,
+        drawn,
+        reserved: vec![],
+        cost,
+        nets: everyone.clone(),
+    };
+
+    // Metal1 along the tracks and across them
     for (k, &y) in ys.iter().enumerate() {
         for pair in xs.windows(2) {
             let rect = Rect::new(pair[0] - wire / 2, y - wire / 2, pair[1] + wire / 2, y + wire / 2);
-            pieces.push(Piece {
-                kind: Kind::Wire,
-                ends: vec![Node::M1(xi(pair[0]), k), Node::M1(xi(pair[1]), k)],
-                drawn: vec![(Layer::Metal1, rect)],
-                reserved: vec![],
-                cost: (pair[1] - pair[0]) / dims.grid + 1,
-                nets: everyone.clone(),
-            });
+            let ends = vec![Node::M1(grid.x(pair[0]), k), Node::M1(grid.x(pair[1]), k)];
+            pieces.push(wire_piece(ends, vec![(Layer::Metal1, rect)], (pair[1] - pair[0]) / dims.grid + 1));
         }
     }
-    for &x in &stub_xs {
+    for &x in xs {
         for k in 0..ys.len().saturating_sub(1) {
             let rect = Rect::new(x - stack_half, ys[k] - wire / 2, x + stack_half, ys[k + 1] + wire / 2);
-            pieces.push(Piece {
-                kind: Kind::Wire,
-                ends: vec![Node::M1(xi(x), k), Node::M1(xi(x), k + 1)],
-                drawn: vec![(Layer::Metal1, rect)],
-                reserved: vec![],
-                cost: (ys[k + 1] - ys[k]) / dims.grid,
-                nets: everyone.clone(),
-            });
+            let ends = vec![Node::M1(grid.x(x), k), Node::M1(grid.x(x), k + 1)];
+            pieces.push(wire_piece(ends, vec![(Layer::Metal1, rect)], (ys[k + 1] - ys[k]) / dims.grid));
         }
     }
-    for (&x, &t) in &m2i {
+    // Metal2 on the pin tracks, and Via1 where they cross Metal1
+    for (t, &x) in grid.m2.iter().enumerate() {
         for k in 0..ys.len().saturating_sub(1) {
             let rect = Rect::new(x - dims.m2_width / 2, ys[k] - m2_end, x + dims.m2_width / 2, ys[k + 1] + m2_end);
-            pieces.push(Piece {
-                kind: Kind::Wire,
-                ends: vec![Node::M2(t, k), Node::M2(t, k + 1)],
-                drawn: vec![(Layer::Metal2, rect)],
-                reserved: vec![],
-                cost: 4 * (ys[k + 1] - ys[k]) / dims.grid,
-                nets: everyone.clone(),
-            });
+            let ends = vec![Node::M2(t, k), Node::M2(t, k + 1)];
+            pieces.push(wire_piece(ends, vec![(Layer::Metal2, rect)], 4 * (ys[k + 1] - ys[k]) / dims.grid));
         }
+        // the Metal2 endcap lies along the track or across it, whichever way the Metal2 runs on
         for (k, &y) in ys.iter().enumerate() {
-            pieces.push(Piece {
-                kind: Kind::Wire,
-                ends: vec![Node::M1(xi(x), k), Node::M2(t, k)],
-                drawn: vec![
+            for landing in [via_m2, (via_m2.1, via_m2.0)] {
+                let drawn = vec![
                     (Layer::Via1, Rect::centred(x, y, dims.via, dims.via)),
                     (Layer::Metal1, Rect::centred(x, y, via_m1.0, via_m1.1)),
+                    (Layer::Metal2, Rect::centred(x, y, landing.0, landing.1)),
+                ];
+                pieces.push(wire_piece(vec![Node::M1(grid.x(x), k), Node::M2(t, k)], drawn, 200));
+            }
+        }
+    }
+    // Metal2 between the pin tracks, dearer than Metal1 because it covers the block router's layer
+    for (k, &y) in ys.iter().enumerate() {
+        for t in 0..grid.m2.len().saturating_sub(1) {
+            let (x0, x1) = (grid.m2[t], grid.m2[t + 1]);
+            let rect = Rect::new(x0 - m2_end, y - dims.m2_width / 2, x1 + m2_end, y + dims.m2_width / 2);
+            pieces.push(wire_piece(vec![Node::M2(t, k), Node::M2(t + 1, k)], vec![(Layer::Metal2, rect)], 4 * (x1 - x0) / dims.grid));
+        }
+    }
+    gate_pads(&mut pieces, devices, grid, width, dims);
+    poly_joins(&mut pieces, devices, grid, dims);
+    // pin access points
+    for &x in &grid.m2 {
+        for (k, &y) in ys.iter().enumerate() {
+            pieces.push(Piece {
+                kind: Kind::Access,
+                ends: vec![Node::M1(grid.x(x), k)],
+                drawn: vec![(Layer::Metal1, Rect::centred(x, y, via_m1.0, via_m1.1))],
+                reserved: vec![
+                    (Layer::Via1, Rect::centred(x, y, dims.via, dims.via)),
                     (Layer::Metal2, Rect::centred(x, y, via_m2.0, via_m2.1)),
                 ],
-                reserved: vec![],
-                cost: 200,
-                nets: everyone.clone(),
+                cost: 1,
+                nets: ports.to_vec(),
             });
         }
     }
-    // gate contacts
+
+    // Keep pieces off fixed metal of other nets, and each net near its own terminals. A net
+    // may wander two sites past its outermost terminals, ports to every access point.
+    let reach = 2 * grid.site;
+    let mut window: BTreeMap<&str, (i64, i64)> = BTreeMap::new();
+    for t in terminals {
+        let x = t.x;
+        let w = window.entry(&t.net).or_insert((x, x));
+        *w = (w.0.min(x), w.1.max(x));
+    }
+    for piece in pieces.iter_mut() {
+        let shapes: Vec<(Layer, Rect)> = piece.drawn.iter().chain(piece.reserved.iter()).copied().collect();
+        let (lo, hi) = shapes.iter().fold((i64::MAX, i64::MIN), |(lo, hi), (_, r)| (lo.min(r.x0), hi.max(r.x1)));
+        piece.nets.retain(|net| {
+            let near = ports.contains(net)
+                || window.get(net.as_str()).is_some_and(|&(a, b)| hi >= a - reach && lo <= b + reach);
+            near && fixed.metal1.iter().all(|(rect, owner)| owner == net || !clash(&shapes, &[(Layer::Metal1, *rect)], dims))
+        });
+    }
+    pieces.retain(|p| !p.nets.is_empty());
+    for (g, line) in devices.gates.iter().enumerate() {
+        let reached = pieces.iter().any(|p| match p.kind {
+            Kind::GatePad(h) => h == g,
+            Kind::PolyJoin(a, b) => a == g || b == g,
+            _ => false,
+        });
+        if !reached {
+            return Err(format!("{name}: gate {} at x {} nm has no legal contact position", line.net, line.x));
+        }
+    }
+    Ok(pieces)
+}
+
+/// A contact on a poly pad at a track, over the gate line or beside it.
+fn gate_pads(pieces: &mut Vec<Piece>, devices: &Devices, grid: &Grid, width: i64, dims: &Dims) {
+    let wire = template_wire(dims);
     let poly_pad = dims.poly_pad();
     let m1_pad = (dims.cnt + 2 * dims.m1_endcap, wire.max(dims.cnt + 2 * dims.m1_over_cnt));
     for (g, line) in devices.gates.iter().enumerate() {
@@ -205,35 +415,23 @@ pub fn route(
             if x - poly_pad / 2 < dims.poly_space / 2 || x + poly_pad / 2 > width - dims.poly_space / 2 {
                 continue;
             }
-            if xs.binary_search(&x).is_err() {
+            if grid.xs.binary_search(&x).is_err() {
                 continue;
             }
-            for (k, &y) in ys.iter().enumerate() {
+            for (k, &y) in grid.ys.iter().enumerate() {
                 let pad = Rect::centred(x, y, poly_pad, poly_pad);
                 let mut poly = vec![pad];
                 if shift != 0 {
                     poly.push(Rect::new(line.x - line.half, y - poly_pad / 2, x, y + poly_pad / 2));
                 }
-                if y + poly_pad / 2 > line.rect.y1 {
-                    poly.push(Rect::new(line.x - line.half, line.rect.y1, line.x + line.half, y + poly_pad / 2));
-                }
-                if y - poly_pad / 2 < line.rect.y0 {
-                    poly.push(Rect::new(line.x - line.half, y - poly_pad / 2, line.x + line.half, line.rect.y0));
-                }
+                poly.extend(reach_line(line, y, poly_pad / 2));
                 let contact = Rect::centred(x, y, dims.cnt, dims.cnt);
-                // keep clear of every Activ and of the other gate lines
-                let activ_clear = devices.activ.iter().all(|(_, a)| {
-                    poly.iter().all(|p| !too_close(p, a, dims.poly_to_activ)) && !too_close(&contact, a, dims.poly_cnt_to_activ)
-                });
-                let poly_clear = devices.gates.iter().enumerate().all(|(h, other)| {
-                    h == g || poly.iter().all(|p| !too_close(p, &other.rect, dims.poly_space))
-                });
-                let contact_clear = devices
-                    .diffusions
-                    .iter()
-                    .flat_map(|d| d.contacts.iter())
-                    .all(|c| !too_close(c, &contact, dims.cnt_space));
-                if !(activ_clear && poly_clear && contact_clear) {
+                if !poly_fits(&poly, &[g], devices, dims) || !devices.activ.iter().all(|(_, a)| !too_close(&contact, a, dims.poly_cnt_to_activ)) {
+                    continue;
+                }
+                let contact_clear =
+                    devices.diffusions.iter().flat_map(|d| d.contacts.iter()).all(|c| !too_close(c, &contact, dims.cnt_space));
+                if !contact_clear {
                     continue;
                 }
                 let mut drawn: Vec<(Layer, Rect)> = poly.into_iter().map(|r| (Layer::Poly, r)).collect();
@@ -241,7 +439,7 @@ pub fn route(
                 drawn.push((Layer::Metal1, Rect::centred(x, y, m1_pad.0, m1_pad.1)));
                 pieces.push(Piece {
                     kind: Kind::GatePad(g),
-                    ends: vec![Node::M1(xi(x), k)],
+                    ends: vec![Node::M1(grid.x(x), k)],
                     drawn,
                     reserved: vec![],
                     cost,
@@ -250,222 +448,351 @@ pub fn route(
             }
         }
     }
-    // pin access points
-    for (&x, _) in &m2i {
-        for (k, &y) in ys.iter().enumerate() {
-            pieces.push(Piece {
-                kind: Kind::Access,
-                ends: vec![Node::M1(xi(x), k)],
-                drawn: vec![(Layer::Metal1, Rect::centred(x, y, via_m1.0, via_m1.1))],
-                reserved: vec![
-                    (Layer::Via1, Rect::centred(x, y, dims.via, dims.via)),
-                    (Layer::Metal2, Rect::centred(x, y, via_m2.0, via_m2.1)),
-                ],
-                cost: 1,
-                nets: ports.clone(),
-            });
-        }
-    }
+}
 
-    // keep pieces off fixed metal of other nets
-    for piece in pieces.iter_mut() {
-        let shapes: Vec<(Layer, Rect)> = piece.drawn.iter().chain(piece.reserved.iter()).copied().collect();
-        piece.nets.retain(|net| {
-            fixed.metal1.iter().all(|(rect, owner)| {
-                owner == net || !clash(&shapes, &[(Layer::Metal1, *rect)], dims)
-            })
-        });
-    }
-    let gate_has_pad: BTreeSet<usize> = pieces
-        .iter()
-        .filter_map(|p| match p.kind {
-            Kind::GatePad(g) if !p.nets.is_empty() => Some(g),
-            _ => None,
-        })
-        .collect();
-    for (g, line) in devices.gates.iter().enumerate() {
-        if !gate_has_pad.contains(&g) {
-            return Err(format!("{name}: gate {} at x {} nm has no legal contact position", line.net, line.x));
-        }
-    }
-
-    let mut m = Model::new(&format!("{name}.route"));
-    let mut var: BTreeMap<(usize, String), usize> = BTreeMap::new();
-    for (e, piece) in pieces.iter().enumerate() {
-        for net in &piece.nets {
-            var.insert((e, net.clone()), m.bool(&format!("p{e}_{net}")));
-        }
-    }
-    // one net a piece, and its use
-    let mut used: Vec<Option<Lit>> = vec![None; pieces.len()];
-    for (e, piece) in pieces.iter().enumerate() {
-        let lits: Vec<Lit> = piece.nets.iter().map(|n| Lit::Pos(var[&(e, n.clone())])).collect();
-        used[e] = match lits.len() {
-            0 => None,
-            1 => Some(lits[0]),
-            _ => {
-                m.at_most_one(&lits);
-                let u = m.bool(&format!("used{e}"));
-                let mut terms: Vec<(usize, i64)> = piece.nets.iter().map(|n| (var[&(e, n.clone())], 1)).collect();
-                terms.push((u, -1));
-                m.linear(&terms, 0, 0, &[]);
-                Some(Lit::Pos(u))
-            }
-        };
-    }
-    // spacing between pieces of different nets
-    let shapes: Vec<Vec<(Layer, Rect)>> =
-        pieces.iter().map(|p| p.drawn.iter().chain(p.reserved.iter()).copied().collect()).collect();
-    let bounds: Vec<Rect> = shapes
-        .iter()
-        .map(|s| {
-            s.iter().fold(Rect::new(i64::MAX / 4, i64::MAX / 4, i64::MIN / 4, i64::MIN / 4), |b, (_, r)| {
-                Rect { x0: b.x0.min(r.x0), y0: b.y0.min(r.y0), x1: b.x1.max(r.x1), y1: b.y1.max(r.y1) }
-            })
-        })
-        .collect();
-    let reach = dims.poly_space.max(dims.m1_space).max(dims.m2_space).max(dims.via_space);
-    for a in 0..pieces.len() {
-        let Some(ua) = used[a] else { continue };
-        for b in a + 1..pieces.len() {
-            let Some(ub) = used[b] else { continue };
-            if bounds[a].gap(&bounds[b]) >= reach as f64 || !clash(&shapes[a], &shapes[b], dims) {
+/// Poly at a track between two gate lines of one net that are neighbours in x. A longer join
+/// would bar the contacts of every gate that it passes.
+fn poly_joins(pieces: &mut Vec<Piece>, devices: &Devices, grid: &Grid, dims: &Dims) {
+    let lines = &devices.gates;
+    for a in 0..lines.len() {
+        for b in 0..lines.len() {
+            let (la, lb) = (&lines[a], &lines[b]);
+            if la.net != lb.net || la.x >= lb.x || lines.iter().any(|l| la.x < l.x && l.x < lb.x) {
                 continue;
             }
-            for (x, y, uy) in [(a, b, ub), (b, a, ua)] {
-                for net in &pieces[x].nets {
-                    let px = Lit::Pos(var[&(x, net.clone())]);
-                    match var.get(&(y, net.clone())) {
-                        Some(&py) => m.clause(&[px.not(), uy.not(), Lit::Pos(py)]),
-                        None => m.clause(&[px.not(), uy.not()]),
+            let half = la.half.min(lb.half);
+            for &y in &grid.ys {
+                let mut poly = vec![Rect::new(la.x - la.half, y - half, lb.x + lb.half, y + half)];
+                poly.extend(reach_line(la, y, half));
+                poly.extend(reach_line(lb, y, half));
+                if !poly_fits(&poly, &[a, b], devices, dims) {
+                    continue;
+                }
+                let contacts_clear = devices
+                    .diffusions
+                    .iter()
+                    .flat_map(|d| d.contacts.iter())
+                    .all(|c| poly.iter().all(|p| !too_close(c, p, dims.cnt_to_gate)));
+                if !contacts_clear {
+                    continue;
+                }
+                pieces.push(Piece {
+                    kind: Kind::PolyJoin(a, b),
+                    ends: Vec::new(),
+                    drawn: poly.into_iter().map(|r| (Layer::Poly, r)).collect(),
+                    reserved: vec![],
+                    cost: (lb.x - la.x) / dims.grid / 2 + 10,
+                    nets: vec![la.net.clone()],
+                });
+            }
+        }
+    }
+}
+
+/// Poly from the end of a gate line to a piece of half height `half` at y.
+fn reach_line(line: &crate::devices::GateLine, y: i64, half: i64) -> Vec<Rect> {
+    let mut out = Vec::new();
+    if y + half > line.rect.y1 {
+        out.push(Rect::new(line.x - line.half, line.rect.y1, line.x + line.half, y + half));
+    }
+    if y - half < line.rect.y0 {
+        out.push(Rect::new(line.x - line.half, y - half, line.x + line.half, line.rect.y0));
+    }
+    out
+}
+
+/// Poly clear of every Activ and of the gate lines other than `own`.
+fn poly_fits(poly: &[Rect], own: &[usize], devices: &Devices, dims: &Dims) -> bool {
+    let activ = devices.activ.iter().all(|(_, a)| poly.iter().all(|p| !too_close(p, a, dims.poly_to_activ)));
+    let lines = devices
+        .gates
+        .iter()
+        .enumerate()
+        .all(|(h, other)| own.contains(&h) || poly.iter().all(|p| !too_close(p, &other.rect, dims.poly_space)));
+    activ && lines
+}
+
+/// The model of one net over its open pieces: a flow of one unit from its root terminal to each
+/// other terminal and each chosen access point, at least two access points for a pin, at most
+/// one contact a gate, and the least cost.
+fn model(
+    name: &str,
+    net: &str,
+    pieces: &[Piece],
+    open: &[bool],
+    terminals: &[Terminal],
+    ports: &[String],
+) -> Result<(Model, BTreeMap<usize, usize>, Vec<Edge>), String> {
+    let mut m = Model::new(&format!("{name}.route_{net}"));
+    let var: BTreeMap<usize, usize> = (0..pieces.len()).filter(|&e| open[e]).map(|e| (e, m.bool(&format!("p{e}")))).collect();
+    let mine: Vec<usize> = (0..terminals.len()).filter(|&t| terminals[t].net == net).collect();
+    if mine.is_empty() {
+        return Err(format!("{name}: net {net} has no terminal"));
+    }
+    let access: Vec<usize> = var.keys().copied().filter(|&e| pieces[e].kind == Kind::Access).collect();
+    let is_port = ports.iter().any(|p| p == net);
+    if is_port {
+        let lits: Vec<(usize, i64)> = access.iter().map(|e| (var[e], 1)).collect();
+        if lits.len() < 2 {
+            return Err(format!("{name}: pin {net} has fewer than two possible access points"));
+        }
+        m.linear(&lits, 2, lits.len() as i64, &[]);
+    } else {
+        for e in &access {
+            m.clause(&[Lit::Neg(var[e])]);
+        }
+    }
+    let mut pads: BTreeMap<usize, Vec<Lit>> = BTreeMap::new();
+    for (&e, &v) in &var {
+        if let Kind::GatePad(g) = pieces[e].kind {
+            pads.entry(g).or_default().push(Lit::Pos(v));
+        }
+    }
+    for lits in pads.values().filter(|l| l.len() > 1) {
+        m.at_most_one(lits);
+    }
+
+    let gate_terminal = |g: usize| mine.iter().copied().find(|&t| terminals[t].gate == Some(g)).unwrap();
+    let capacity = (mine.len() + if is_port { access.len() } else { 0 }) as i64;
+    // edges with a flow variable each way, bounded by the piece's use
+    let mut flows_at: BTreeMap<Node, Vec<(usize, i64)>> = BTreeMap::new();
+    let mut edges: Vec<Edge> = Vec::new();
+    let mut edge = |m: &mut Model, a: Node, b: Node, piece: Option<usize>| {
+        let forward = m.int("f", 0, capacity);
+        let backward = m.int("f", 0, capacity);
+        if let Some(e) = piece {
+            m.linear(&[(forward, 1), (backward, 1), (var[&e], -capacity)], -capacity, 0, &[]);
+        }
+        flows_at.entry(a).or_default().extend([(forward, -1), (backward, 1)]);
+        flows_at.entry(b).or_default().extend([(forward, 1), (backward, -1)]);
+        edges.push(Edge { ends: [a, b], piece, flows: [forward, backward] });
+    };
+    for &e in var.keys() {
+        if let Some(ends) = piece_ends(&pieces[e], &gate_terminal) {
+            edge(&mut m, ends[0], ends[1], Some(e));
+        }
+    }
+    for &t in &mine {
+        for &(x, k) in &terminals[t].nodes {
+            edge(&mut m, Node::Terminal(t), Node::M1(x, k), None);
+        }
+    }
+    let root = mine[0];
+    let mut demand: BTreeMap<Node, Vec<(usize, i64)>> = BTreeMap::new();
+    let mut constant: BTreeMap<Node, i64> = BTreeMap::new();
+    for &t in &mine[1..] {
+        constant.insert(Node::Terminal(t), 1);
+    }
+    constant.insert(Node::Terminal(root), -(mine.len() as i64 - 1));
+    if is_port {
+        for e in &access {
+            let a = var[e];
+            demand.entry(pieces[*e].ends[0]).or_default().push((a, 1));
+            demand.entry(Node::Terminal(root)).or_default().push((a, -1));
+        }
+    }
+    let nodes: BTreeSet<Node> = flows_at.keys().chain(demand.keys()).chain(constant.keys()).copied().collect();
+    for node in nodes {
+        let mut terms = flows_at.get(&node).cloned().unwrap_or_default();
+        for &(a, c) in demand.get(&node).into_iter().flatten() {
+            terms.push((a, -c));
+        }
+        let c = constant.get(&node).copied().unwrap_or(0);
+        m.linear(&terms, c, c, &[]);
+    }
+    let objective: Vec<(usize, i64)> = var.iter().map(|(&e, &v)| (v, pieces[e].cost)).collect();
+    m.minimise(&objective);
+    Ok((m, var, edges))
+}
+
+/// An edge of one net's flow: its two nodes, its piece where it has one, and its flow variables.
+struct Edge {
+    ends: [Node; 2],
+    piece: Option<usize>,
+    flows: [usize; 2],
+}
+
+/// The two nodes that a piece joins, for the pieces that join two.
+fn piece_ends(piece: &Piece, gate_terminal: &dyn Fn(usize) -> usize) -> Option<[Node; 2]> {
+    match (&piece.kind, piece.ends.as_slice()) {
+        (Kind::Wire, [a, b]) => Some([*a, *b]),
+        (Kind::GatePad(g), [a]) => Some([Node::Terminal(gate_terminal(*g)), *a]),
+        (Kind::PolyJoin(a, b), []) => Some([Node::Terminal(gate_terminal(*a)), Node::Terminal(gate_terminal(*b))]),
+        _ => None,
+    }
+}
+
+/// A cheap tree for one net to start the search from: from the root, the cheapest path to the
+/// nearest terminal not yet reached, again and again, then the two cheapest access points of a
+/// pin. None where some terminal cannot be reached at all.
+fn grow(
+    net: &str,
+    pieces: &[Piece],
+    open: &[bool],
+    terminals: &[Terminal],
+    ports: &[String],
+    cost: &dyn Fn(usize) -> i64,
+) -> Result<Vec<usize>, String> {
+    use std::cmp::Reverse;
+    use std::collections::BinaryHeap;
+    let mine: Vec<usize> = (0..terminals.len()).filter(|&t| terminals[t].net == net).collect();
+    let gate_terminal = |g: usize| mine.iter().copied().find(|&t| terminals[t].gate == Some(g)).unwrap();
+    let mut links: BTreeMap<Node, Vec<(Node, i64, Option<usize>)>> = BTreeMap::new();
+    for e in (0..pieces.len()).filter(|&e| open[e]) {
+        if let Some([a, b]) = piece_ends(&pieces[e], &gate_terminal) {
+            let c = cost(e);
+            links.entry(a).or_default().push((b, c, Some(e)));
+            links.entry(b).or_default().push((a, c, Some(e)));
+        }
+    }
+    for &t in &mine {
+        for &(x, k) in &terminals[t].nodes {
+            links.entry(Node::Terminal(t)).or_default().push((Node::M1(x, k), 0, None));
+            links.entry(Node::M1(x, k)).or_default().push((Node::Terminal(t), 0, None));
+        }
+    }
+    if ports.iter().any(|p| p == net) {
+        for e in (0..pieces.len()).filter(|&e| open[e] && pieces[e].kind == Kind::Access) {
+            links.entry(pieces[e].ends[0]).or_default().push((Node::Access(e), cost(e), Some(e)));
+        }
+    }
+    let mut tree: BTreeSet<Node> = BTreeSet::from([Node::Terminal(mine[0])]);
+    let mut chosen: Vec<usize> = Vec::new();
+    let mut pad_of: BTreeMap<usize, usize> = BTreeMap::new();
+    let pad_gate = |e: usize| match pieces[e].kind {
+        Kind::GatePad(g) => Some(g),
+        _ => None,
+    };
+    // cheapest path from the tree to a node that `wanted` accepts, added to the tree
+    let extend = |tree: &mut BTreeSet<Node>, chosen: &mut Vec<usize>, pad_of: &mut BTreeMap<usize, usize>, wanted: &dyn Fn(Node) -> bool| -> Option<Node> {
+        let mut best: BTreeMap<Node, (i64, Option<(Node, Option<usize>)>)> = BTreeMap::new();
+        let mut heap = BinaryHeap::new();
+        for &n in tree.iter() {
+            best.insert(n, (0, None));
+            heap.push(Reverse((0, n)));
+        }
+        while let Some(Reverse((d, n))) = heap.pop() {
+            if best[&n].0 < d {
+                continue;
+            }
+            if !tree.contains(&n) && wanted(n) {
+                let mut at = n;
+                while let Some((from, piece)) = best[&at].1 {
+                    if let Some(e) = piece {
+                        chosen.push(e);
+                        if let Some(g) = pad_gate(e) {
+                            pad_of.insert(g, e);
+                        }
+                    }
+                    tree.insert(at);
+                    at = from;
+                }
+                return Some(n);
+            }
+            // an unreached terminal ends a path, and a gate keeps to one contact
+            if matches!(n, Node::Terminal(_)) && !tree.contains(&n) {
+                continue;
+            }
+            for &(next, cost, piece) in links.get(&n).into_iter().flatten() {
+                if let Some(g) = piece.and_then(pad_gate) {
+                    if pad_of.get(&g).is_some_and(|&used| Some(used) != piece) {
+                        continue;
                     }
                 }
-            }
-        }
-    }
-
-    // one contact a gate
-    for (g, _) in devices.gates.iter().enumerate() {
-        let lits: Vec<Lit> = pieces
-            .iter()
-            .enumerate()
-            .filter(|(_, p)| p.kind == Kind::GatePad(g) && !p.nets.is_empty())
-            .map(|(e, p)| Lit::Pos(var[&(e, p.nets[0].clone())]))
-            .collect();
-        m.exactly_one(&lits);
-    }
-
-    // connectivity
-    for net in &nets {
-        let mine: Vec<usize> = (0..terminals.len()).filter(|&t| &terminals[t].net == net).collect();
-        let access: Vec<usize> = pieces
-            .iter()
-            .enumerate()
-            .filter(|(e, p)| p.kind == Kind::Access && var.contains_key(&(*e, net.clone())))
-            .map(|(e, _)| e)
-            .collect();
-        let is_port = ports.contains(net);
-        if is_port {
-            let lits: Vec<(usize, i64)> = access.iter().map(|&e| (var[&(e, net.clone())], 1)).collect();
-            if lits.len() < 2 {
-                return Err(format!("{name}: pin {net} has fewer than two possible access points"));
-            }
-            m.linear(&lits, 2, lits.len() as i64, &[]);
-        } else {
-            for &e in &access {
-                m.clause(&[Lit::Neg(var[&(e, net.clone())])]);
-            }
-        }
-        if mine.is_empty() {
-            return Err(format!("{name}: net {net} has no terminal"));
-        }
-        let capacity = (mine.len() + if is_port { access.len() } else { 0 }) as i64;
-        // edges: (from, to, optional literal of the piece) with a flow variable each way
-        let mut flows_at: BTreeMap<Node, Vec<(usize, i64)>> = BTreeMap::new();
-        let mut edge = |m: &mut Model, a: Node, b: Node, piece: Option<usize>| {
-            let forward = m.int("f", 0, capacity);
-            let backward = m.int("f", 0, capacity);
-            if let Some(p) = piece {
-                m.linear(&[(forward, 1), (backward, 1), (p, -2 * capacity)], -2 * capacity, 0, &[]);
-                m.linear(&[(forward, 1), (backward, 1), (p, -1)], 0, 2 * capacity, &[]);
-            }
-            flows_at.entry(a).or_default().extend([(forward, -1), (backward, 1)]);
-            flows_at.entry(b).or_default().extend([(forward, 1), (backward, -1)]);
-        };
-        for (e, piece) in pieces.iter().enumerate() {
-            let Some(&p) = var.get(&(e, net.clone())) else { continue };
-            match (&piece.kind, piece.ends.as_slice()) {
-                (Kind::Wire, [a, b]) => edge(&mut m, *a, *b, Some(p)),
-                (Kind::GatePad(g), [a]) => {
-                    let t = mine.iter().copied().find(|&t| terminals[t].gate == Some(*g)).unwrap();
-                    edge(&mut m, Node::Terminal(t), *a, Some(p));
+                let d2 = d + cost;
+                if best.get(&next).is_none_or(|b| d2 < b.0) {
+                    best.insert(next, (d2, Some((n, piece))));
+                    heap.push(Reverse((d2, next)));
                 }
-                _ => {}
             }
         }
-        for &t in &mine {
-            for &(x, k) in &terminals[t].nodes {
-                edge(&mut m, Node::Terminal(t), Node::M1(x, k), None);
-            }
-        }
-        let root = mine[0];
-        let mut demand: BTreeMap<Node, Vec<(usize, i64)>> = BTreeMap::new();
-        let mut constant: BTreeMap<Node, i64> = BTreeMap::new();
-        for &t in &mine[1..] {
-            constant.insert(Node::Terminal(t), 1);
-        }
-        constant.insert(Node::Terminal(root), -(mine.len() as i64 - 1));
-        if is_port {
-            for &e in &access {
-                let a = var[&(e, net.clone())];
-                demand.entry(pieces[e].ends[0]).or_default().push((a, 1));
-                demand.entry(Node::Terminal(root)).or_default().push((a, -1));
-            }
-        }
-        let nodes: BTreeSet<Node> = flows_at.keys().chain(demand.keys()).chain(constant.keys()).copied().collect();
-        for node in nodes {
-            let mut terms = flows_at.get(&node).cloned().unwrap_or_default();
-            for &(a, c) in demand.get(&node).into_iter().flatten() {
-                terms.push((a, -c));
-            }
-            let c = constant.get(&node).copied().unwrap_or(0);
-            m.linear(&terms, c, c, &[]);
+        None
+    };
+    let targets: BTreeSet<Node> = mine[1..].iter().map(|&t| Node::Terminal(t)).collect();
+    while targets.iter().any(|t| !tree.contains(t)) {
+        let reached = extend(&mut tree, &mut chosen, &mut pad_of, &|n| targets.contains(&n)).ok_or_else(|| {
+            let missing: Vec<String> = targets
+                .iter()
+                .filter(|t| !tree.contains(t))
+                .map(|t| match t {
+                    Node::Terminal(i) => terminals[*i].describe(),
+                    _ => String::new(),
+                })
+                .collect();
+            format!("{net} cannot reach {}", missing.join(", "))
+        })?;
+        if let Node::Terminal(t) = reached {
+            tree.extend(terminals[t].nodes.iter().map(|&(x, k)| Node::M1(x, k)));
         }
     }
-
-    let mut objective = Vec::new();
-    for ((e, _), &v) in &var {
-        objective.push((v, pieces[*e].cost));
-    }
-    m.minimise(&objective);
-    let reply = solver.solve(&m, 60.0, &["OPTIMAL", "FEASIBLE"])?;
-
-    let mut shapes_out = Vec::new();
-    let mut access_out = Vec::new();
-    for ((e, net), &v) in &var {
-        if reply.value(v) == 0 {
-            continue;
+    if ports.iter().any(|p| p == net) {
+        for _ in 0..2 {
+            extend(&mut tree, &mut chosen, &mut pad_of, &|n| matches!(n, Node::Access(_)))
+                .ok_or_else(|| format!("pin {net} reaches too few access points"))?;
         }
+    }
+    Ok(chosen)
+}
+
+/// Hints for a tree of pieces: each piece's use and the flow on each edge, from the root out.
+fn hint_tree(m: &mut Model, var: &BTreeMap<usize, usize>, edges: &[Edge], tree: &[usize], root: Node, demands: &BTreeMap<Node, i64>) {
+    for (&e, &v) in var {
+        m.hint(v, tree.contains(&e) as i64);
+    }
+    // a spanning tree of the chosen edges, from the root
+    let usable: Vec<usize> = (0..edges.len()).filter(|&i| edges[i].piece.is_none_or(|e| tree.contains(&e))).collect();
+    let mut parent: BTreeMap<Node, usize> = BTreeMap::new();
+    let mut order = vec![root];
+    let mut seen = BTreeSet::from([root]);
+    let mut next = 0;
+    while next < order.len() {
+        let n = order[next];
+        next += 1;
+        for &i in &usable {
+            let [a, b] = edges[i].ends;
+            let other = if a == n { b } else if b == n { a } else { continue };
+            if seen.insert(other) {
+                parent.insert(other, i);
+                order.push(other);
+            }
+        }
+    }
+    let mut below: BTreeMap<Node, i64> = demands.clone();
+    let mut flow = vec![[0i64; 2]; edges.len()];
+    for &n in order.iter().rev() {
+        let Some(&i) = parent.get(&n) else { continue };
+        let carried = below.get(&n).copied().unwrap_or(0);
+        let from = if edges[i].ends[0] == n { edges[i].ends[1] } else { edges[i].ends[0] };
+        *below.entry(from).or_insert(0) += carried;
+        if edges[i].ends[1] == n {
+            flow[i][0] = carried;
+        } else {
+            flow[i][1] = carried;
+        }
+    }
+    for (i, e) in edges.iter().enumerate() {
+        m.hint(e.flows[0], flow[i][0]);
+        m.hint(e.flows[1], flow[i][1]);
+    }
+}
+
+fn decode(pieces: &[Piece], taken: &[(usize, String)]) -> (Vec<(Layer, Rect, String)>, Vec<(String, i64, i64)>) {
+    let mut shapes = Vec::new();
+    let mut access = Vec::new();
+    for (e, net) in taken {
         let piece = &pieces[*e];
         for (layer, rect) in &piece.drawn {
-            shapes_out.push((*layer, *rect, net.clone()));
+            shapes.push((*layer, *rect, net.clone()));
         }
         if piece.kind == Kind::Access {
             if let Some((_, r)) = piece.drawn.first() {
-                access_out.push((net.clone(), (r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2));
+                access.push((net.clone(), (r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2));
             }
         }
     }
-    shapes_out.sort();
-    access_out.sort();
-    Ok(Routed {
-        shapes: shapes_out,
-        access: access_out,
-        status: reply.status.clone(),
-        variables: reply.variables,
-        constraints: reply.constraints,
-        deterministic_time: reply.deterministic_time,
-    })
+    shapes.sort();
+    access.sort();
+    (shapes, access)
 }
 
 pub fn template_wire(dims: &Dims) -> i64 {

@@ -24,20 +24,15 @@ impl Lit {
             Lit::Neg(v) => -(v as i64) - 1,
         }
     }
-    pub fn not(self) -> Lit {
-        match self {
-            Lit::Pos(v) => Lit::Neg(v),
-            Lit::Neg(v) => Lit::Pos(v),
-        }
-    }
 }
 
-#[derive(Debug, Default)]
+#[derive(Debug, Default, Clone)]
 pub struct Model {
     pub name: String,
     variables: Vec<Value>,
     constraints: Vec<Value>,
     objective: Vec<(usize, i64)>,
+    hints: Vec<(usize, i64)>,
 }
 
 impl Model {
@@ -72,10 +67,6 @@ impl Model {
         self.constraints.push(json!({"clause": Model::lits(lits)}));
     }
 
-    pub fn exactly_one(&mut self, lits: &[Lit]) {
-        self.constraints.push(json!({"exactly_one": Model::lits(lits)}));
-    }
-
     pub fn at_most_one(&mut self, lits: &[Lit]) {
         self.constraints.push(json!({"at_most_one": Model::lits(lits)}));
     }
@@ -90,6 +81,11 @@ impl Model {
         self.objective.extend_from_slice(terms);
     }
 
+    /// A value for the search to start from.
+    pub fn hint(&mut self, var: usize, value: i64) {
+        self.hints.push((var, value));
+    }
+
     pub fn to_json(&self, deterministic_limit: f64, seed: i64) -> Value {
         json!({
             "name": self.name,
@@ -98,6 +94,10 @@ impl Model {
             "objective": {
                 "vars": self.objective.iter().map(|t| t.0).collect::<Vec<_>>(),
                 "coeffs": self.objective.iter().map(|t| t.1).collect::<Vec<_>>(),
+            },
+            "hints": {
+                "vars": self.hints.iter().map(|t| t.0).collect::<Vec<_>>(),
+                "values": self.hints.iter().map(|t| t.1).collect::<Vec<_>>(),
             },
             "parameters": {"seed": seed, "workers": 1, "max_deterministic_time": deterministic_limit},
         })
@@ -114,15 +114,39 @@ pub struct Reply {
     pub constraints: usize,
 }
 
+/// What one solve reported, for the build log.
+#[derive(Debug, Clone)]
+pub struct Solve {
+    pub model: String,
+    pub status: String,
+    pub variables: usize,
+    pub constraints: usize,
+    pub deterministic_time: f64,
+}
+
+impl std::fmt::Display for Solve {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        write!(
+            f,
+            "{} {} with {} variables, {} constraints, {:.4} deterministic s",
+            self.model, self.status, self.variables, self.constraints, self.deterministic_time
+        )
+    }
+}
+
 impl Reply {
+    pub fn record(&self, model: &str) -> Solve {
+        Solve {
+            model: model.to_string(),
+            status: self.status.clone(),
+            variables: self.variables,
+            constraints: self.constraints,
+            deterministic_time: self.deterministic_time,
+        }
+    }
+
     pub fn value(&self, var: usize) -> i64 {
         self.values[var]
-    }
-    pub fn is(&self, lit: Lit) -> bool {
-        match lit {
-            Lit::Pos(v) => self.values[v] != 0,
-            Lit::Neg(v) => self.values[v] == 0,
-        }
     }
 }
 
@@ -153,6 +177,8 @@ impl Solver {
             .arg(&path)
             .output()
             .map_err(|e| format!("{}: solver did not start: {e}", model.name))?;
+        // keep the reply beside its model for a look at a failed cell
+        let _ = std::fs::write(path.with_extension("reply.json"), &output.stdout);
         read_reply(&model.name, output.status.code(), &output.stdout, &output.stderr, accept)
     }
 }
@@ -174,7 +200,8 @@ pub fn read_reply(
     if !accept.contains(&reply.status.as_str()) {
         return Err(format!("{name}: solver status {}, accepted only {}", reply.status, accept.join(" or ")));
     }
-    if reply.values.len() != reply.variables {
+    let found = reply.status == "OPTIMAL" || reply.status == "FEASIBLE";
+    if found && reply.values.len() != reply.variables {
         return Err(format!("{name}: solver reply holds {} values for {} variables", reply.values.len(), reply.variables));
     }
     Ok(reply)

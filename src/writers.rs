@@ -1,7 +1,7 @@
 //! GDS and LEF of a built cell, and the site LEF.
 
 use crate::cell::Built;
-use crate::geom::Shapes;
+use crate::geom::{cover, Shapes};
 use crate::netlist::Direction;
 use crate::rules::Rules;
 use crate::template::Template;
@@ -70,7 +70,8 @@ fn layer(name: &str, rects: Vec<crate::geom::Rect>) -> LefLayerGeometries {
 }
 
 fn metal(shapes: &Shapes, layer: &str, keep: impl Fn(Option<&str>) -> bool) -> Vec<crate::geom::Rect> {
-    shapes.on(layer).filter(|(_, net)| keep(net.as_deref())).map(|(r, _)| *r).collect()
+    let rects: Vec<crate::geom::Rect> = shapes.on(layer).filter(|(_, net)| keep(net.as_deref())).map(|(r, _)| *r).collect();
+    cover(&rects)
 }
 
 fn units() -> LefUnits {

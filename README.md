@@ -6,8 +6,9 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 
 | command | what it does |
 |---|---|
-| `make` | builds every view and runs `signoff run signoff/ectal.toml` |
+| `make` | builds every view of the cells in the Makefile's CELLS, which are those of signoff/ectal.toml, and runs `signoff run signoff/ectal.toml` |
 | `make test` | runs the unit tests |
+| `tests/cases/dice_sizing/run.sh` | the schematic runs that chose the widths of ectal_dice_1 (doc/ectal_dice_1.md) |
 
 `make views` copies the LEF files of the last build into lef/, where they are committed.
 

@@ -1,0 +1,128 @@
+# ectal_dice_1
+
+## Design
+
+ectal_dice_1 is a positive-level latch whose state sits in the four-node DICE storage of "Ectal architecture", The DICE latch. GATE drives a two-inverter clock buffer to CLKB and CLK, a clocked inverter writes D into q0 and q2 while GATE is high, and q1 drives Q through two inverters. All 26 devices have l = 0.13 um, and this page records how we chose their widths from schematic runs at tt and ss.
+
+## Widths
+
+| group | devices | width (um) |
+|---|---|---|
+| clock buffer | mp_clkb, mn_clkb, mp_clk, mn_clk | 0.30 |
+| input clocked inverter | mp0, mp1, mp2, mn1, mn0, mn2 | 0.30 |
+| q0 feedback | mp4, mp5, mn4, mn5 | 0.30 |
+| q2 feedback pull-up | mp7, mp6 | 0.30 |
+| q2 feedback pull-down | mn7, mn6 | 0.57 |
+| q1 pull-up | mp3 | 0.90 |
+| q1 pull-down | mn3 | 0.69 |
+| q3 | mp8, mn8 | 0.30 |
+| first output inverter | mp_qb, mn_qb | 0.30 |
+| second output inverter, pull-up | mp_q | 0.78 |
+| second output inverter, pull-down | mn_q | 0.30 |
+
+Every width lies between the layout generator's limits of 0.30 um (a contact in every finger) and 1.73 um (one finger filling the device row). The total is 9.81 um, against 16.12 um for the earlier uniform widths.
+
+Only five devices are above the minimum. With D = 1 a strike that lowers q1, or one that raises q2 and so turns mn3 on against mp3, pulls q1 down, and the output buffer passes the dip to Q. With D = 0 a strike that lowers q0 turns mp3 on against mn3 in the same way. mp3 and mn3 set how far q1 moves, mn7 and mn6 set how fast a raised q2 returns, and a wide mp_q makes the second inverter need a larger swing on QB before Q falls. Widening mp_q was cheaper than widening mp3 further. The first output inverter is best at the minimum, as shown under Other widths tried.
+
+## Running
+
+`tests/cases/dice_sizing/run.sh` converts cells/ectal_dice_1.cdl into a flat ngspice netlist, so every width lives in the cell's netlist alone. It runs four decks at both corners, each in its own folder under build/dice_sizing, in parallel up to one run per core with one ngspice thread each, and prints every figure as a "name = value" line. A failed ngspice run, a missing results file or a line that does not parse fails the script and names the folder. A whole run took 73 to 88 s on our eight-core machine, almost all of it in the single-strike deck.
+
+| corner | models | supply | temperature |
+|---|---|---|---|
+| tt | cornerMOSlv mos_tt | 1.2 V | 25 C |
+| ss | cornerMOSlv mos_ss | 1.2 V | 125 C |
+
+| deck | what it runs |
+|---|---|
+| seu | single strikes at 20 and 24 fC and a critical-charge search on q0 to q3, ip and in |
+| pair | q0 and q2 struck together at 20 fC |
+| hold | 1 ms with GATE low after writing each value |
+| edge | GATE closes, opens and closes again with D unchanged |
+
+Strikes follow "Ectal architecture", Hardening study. Each strike run writes the opposite value, writes the value under test and closes the latch, and the strike starts 1 ns later. An upset is Q on the wrong side of VDD/2 at any time in the 3 ns from the strike start, or Q not holding the value just before GATE falls. The critical charge is found by bisection to 0.25 fC over 0 to 200 fC, with a check that twice the result also upsets. The strike runs use a maximum step of 5 ps, because the critical charges only settle at 10 ps and below (see Other widths tried). The hold runs use gear with a 1 us maximum step, and the write edges of the sources are breakpoints.
+
+## Results
+
+We hold the design to these requirements at both corners and both stored values. No single strike of 20 or 24 fC on q0 to q3 may upset the latch, and 24 fC is the margin for extraction. q0 and q2 struck together at 20 fC must upset both stored values, which is the specification's two-node case. After 1 ms with GATE low, Q must still be right and q0 to q3 within 0.12 V of their rails. Q must stay within 0.12 V of its rail for 2 ns after each GATE edge with D unchanged.
+
+Charges are in fC, and "above 200" means that 200 fC did not upset. The ip and in rows are recorded only and are not a pass mark (see Input junctions).
+
+### tt
+
+| figure | stored 1 | stored 0 | both values |
+|---|---|---|---|
+| upsets from single 20 fC strikes on q0 to q3 | 0 | 0 | 0 |
+| upsets from single 24 fC strikes on q0 to q3 | 0 | 0 | 0 |
+| critical charge of q0 | above 200 | 24.5 | 24.5 |
+| critical charge of q1 | 28.4 | 35.2 | 28.4 |
+| critical charge of q2 | 26.1 | 70.6 | 26.1 |
+| critical charge of q3 | above 200 | above 200 | above 200 |
+| least critical charge of q0 to q3 | | | 24.5 |
+| q0 and q2 together at 20 fC | upset | upset | 2 upsets |
+| values lost in the 1 ms hold | 0 | 0 | 0 |
+| largest distance of q0 to q3 and Q from their rails after 1 ms | 0.2 uV | 0.4 uV | 0.4 uV |
+| largest move of Q after the opening edge | 0.12 mV | 0.12 mV | |
+| largest move of Q after the closing edges | 0.08 mV | 0.10 mV | |
+| q_disturb_v | | | 0.12 mV |
+| upsets from single 20 fC strikes on ip and in, both signs | 0 | 1 (in lowered) | 1 |
+| upsets from single 24 fC strikes on ip and in, both signs | 0 | 1 (in lowered) | 1 |
+| critical charge of ip raised | above 200 | above 200 | above 200 |
+| critical charge of ip lowered | above 200 | 146.9 | 146.9 |
+| critical charge of in raised | above 200 | above 200 | above 200 |
+| critical charge of in lowered | above 200 | 18.6 | 18.6 |
+
+### ss
+
+| figure | stored 1 | stored 0 | both values |
+|---|---|---|---|
+| upsets from single 20 fC strikes on q0 to q3 | 0 | 0 | 0 |
+| upsets from single 24 fC strikes on q0 to q3 | 0 | 0 | 0 |
+| critical charge of q0 | above 200 | 25.3 | 25.3 |
+| critical charge of q1 | 24.4 | 27.2 | 24.4 |
+| critical charge of q2 | 24.4 | above 200 | 24.4 |
+| critical charge of q3 | above 200 | above 200 | above 200 |
+| least critical charge of q0 to q3 | | | 24.4 |
+| q0 and q2 together at 20 fC | upset | upset | 2 upsets |
+| values lost in the 1 ms hold | 0 | 0 | 0 |
+| largest distance of q0 to q3 and Q from their rails after 1 ms | 1.3 uV | 1.4 uV | 1.4 uV |
+| largest move of Q after the opening edge | 0.14 mV | 0.14 mV | |
+| largest move of Q after the closing edges | 0.10 mV | 0.12 mV | |
+| q_disturb_v | | | 0.14 mV |
+| upsets from single 20 fC strikes on ip and in, both signs | 0 | 0 | 0 |
+| upsets from single 24 fC strikes on ip and in, both signs | 0 | 0 | 0 |
+| critical charge of ip raised | above 200 | above 200 | above 200 |
+| critical charge of ip lowered | above 200 | 167.3 | 167.3 |
+| critical charge of in raised | above 200 | above 200 | above 200 |
+| critical charge of in lowered | above 200 | 55.9 | 55.9 |
+
+Every requirement is met at both corners. The limits are q1 and q2 with a stored 1 at ss and q0 with a stored 0 at tt, each less than 1 fC above 24 fC, so these widths leave no margin beyond the 24 fC that extraction is to take.
+
+## Input junctions
+
+ip joins the drain of mp0 to the sources of mp1 and mp2, and in joins the drain of mn1 to the sources of mn0 and mn2, so each is one junction that reaches both q0 and q2. We strike each with both signs, because each floats on one stored value and has no stored value of its own there.
+
+The in junction is a single-node upset path of this topology, and it fails the 20 fC target at tt. With D = 0, mn1 is off and in floats at about 0.3 V at either corner while q0 and q2 hold 1. A strike that lowers in below ground turns on mn0 and mn2, whose gates sit at CLK = 0, and they pull q0 and q2 down together, which is the two-node case from one junction. This upsets the latch at 18.6 fC at tt and 55.9 fC at ss. The specification does not count ip and in as storage nodes, so this figure is no pass mark, but the datasheet and the layout review should carry it. Sizing does not cure it. In exploratory runs with the input clocked inverter at 0.40, 0.50 and 0.74 um, the tt figure rose only to 19.3, 20.0 and 22.0 fC while the ss figure fell to 36.8, 29.8 and 26.3 fC. At the uniform widths it was 38.4 fC at tt. We kept the topology as it is.
+
+The ip junction needs over 140 fC at either corner and in raised never upsets, so neither is a concern at these widths.
+
+## Other widths tried
+
+The uniform widths of the first netlist (nmos 0.50 um, pmos 0.74 um) fail. Their least critical charge over q0 to q3 is 22.0 fC at tt and 18.9 fC at ss, both on q1 with a stored 1. A 24 fC strike upsets them twice at tt and three times at ss, and a 20 fC strike once at ss. Every device at 0.30 um fails further, with 10.0 fC at tt and 8.8 fC at ss on q1 and three upsets at 20 fC at each corner. Both passed the pair, hold and edge requirements.
+
+We reached the chosen widths by growing, in 0.1 um steps, whichever group gained the most critical charge per unit of width, and then shrinking each group in steps down to 0.01 um while all requirements still held. These search runs used the same strike and step as the decks but bisected over 0 to 64 fC, and they covered only the limiting cases (q0 with a stored 0, q1 with either, q2 with a stored 1). Starting from the chosen widths, we then widened in turn the input clocked inverter, each half of the q0 feedback, the q2 feedback pull-up, mp_qb, mn_qb and mn_q by 0.1 um and shrank again, and none gave a smaller total. Widening the first output inverter hurts in either direction, because it moves its threshold. With mp_qb at 0.40 um, q2 with a stored 1 upsets at 21.5 fC at ss, and with mn_qb at 0.40 um, q0 with a stored 0 upsets at 22.3 fC at ss.
+
+A maximum step of 150 ps, a twentieth of the strike window, gave critical charges up to 11 fC off. At the uniform widths it put q0 with a stored 0 at ss at 22.3 fC, against 33.6 fC at 5 ps. The figures agree within 0.25 fC from 10 ps down, and at the chosen widths 5 ps matched 2 ps and 1 ps within 0.25 fC.
+
+## Layout
+
+The placement proves the least width of each device row on its own, with every diffusion of one node of a sensitive pair at least 2.0 um from every diffusion of the other. The joined diffusions f0p and f0n count with q0, and f2p and f2n with q2. A second solve then sets the two rows side by side at that width, sharing columns between n-channel and p-channel fingers of one gate net where it can and keeping the nets short. That solve stops at its deterministic limit with the best order found.
+
+| placement | sites | area (um2) | against sg13g2_dlhq_1 (30.84 um2) |
+|---|---|---|---|
+| with the six sensitive pairs | 19 | 45.96 | 1.49 |
+| without them | 18 | 43.55 | 1.41 |
+
+Both widths come from `cargo test --release dice_least_width_with_and_without_pairs -- --nocapture`, where each row's width solve ended OPTIMAL.
+
+The cell does not route yet, so it has no layout and stays out of the sign-off configuration, as signoff/pending says under unbuilt:ectal_dice_1 and miss:dice_routes. In the placements found so far most gate lines stand alone in their row, and lone lines of the two rows often stand within a few tens of nm of each other in x. Their gate contacts then compete for the same few tracks between the rows, and the negotiated routing ends each time with some nets still clashing.
