@@ -1,10 +1,10 @@
-//! Fingers, candidate columns and the placement model.
+//! Fingers and the placement models.
 //!
-//! Each device becomes one or more fingers. A gate column holds one finger, or an n-channel
-//! and a p-channel finger of one gate net, and the model chooses which. The order is a circuit
-//! over one node for each candidate column and flip, whose arcs cost the least distance between
-//! gate centres, so the chosen arcs bound the width from below. We first prove the least width in
-//! whole sites, then fix it and shorten the nets. Only OPTIMAL answers are accepted.
+//! Each device becomes one or more fingers. Each row is a circuit over one node for each finger
+//! and flip, whose arcs cost the least distance between gate centres, so the chosen arcs bound
+//! the width from below, and the least width of each row is proven OPTIMAL. A second model then
+//! sets both rows at that width, pairing n-channel and p-channel fingers of one gate net into
+//! shared columns and shortening the nets, and takes the best answer within its limit.
 
 use crate::dims::Dims;
 use crate::netlist::{CellFile, Channel, Netlist};

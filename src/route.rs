@@ -624,7 +624,7 @@ fn piece_ends(piece: &Piece, gate_terminal: &dyn Fn(usize) -> usize) -> Option<[
 
 /// A cheap tree for one net to start the search from: from the root, the cheapest path to the
 /// nearest terminal not yet reached, again and again, then the two cheapest access points of a
-/// pin. None where some terminal cannot be reached at all.
+/// pin. An error names the terminals that cannot be reached at all.
 fn grow(
     net: &str,
     pieces: &[Piece],

@@ -200,8 +200,7 @@ pub fn read_reply(
     if !accept.contains(&reply.status.as_str()) {
         return Err(format!("{name}: solver status {}, accepted only {}", reply.status, accept.join(" or ")));
     }
-    let found = reply.status == "OPTIMAL" || reply.status == "FEASIBLE";
-    if found && reply.values.len() != reply.variables {
+    if reply.values.len() != reply.variables {
         return Err(format!("{name}: solver reply holds {} values for {} variables", reply.values.len(), reply.variables));
     }
     Ok(reply)

@@ -8,6 +8,7 @@ build="$root/build/dice_sizing"
 cell="$root/cells/ectal_dice_1.cdl"
 export PDK=ihp-sg13g2
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+source "$here/../figures.sh"
 
 declare -A model=([tt]=mos_tt [ss]=mos_ss)
 declare -A temperature=([tt]=25 [ss]=125)
@@ -52,16 +53,6 @@ for run in "${runs[@]}"; do
     status=1
     continue
   fi
-  if [ ! -s "$run/results.txt" ]; then
-    echo "$name: no results, see $run/ngspice.log" >&2
-    status=1
-    continue
-  fi
-  # A failed measure leaves its value empty.
-  if grep -qvE '^[A-Za-z0-9_]+ = [-+0-9.eE]+$' "$run/results.txt"; then
-    echo "$name: a figure is missing or garbled, see $run/results.txt" >&2
-    status=1
-  fi
-  sed "s/^/$name./" "$run/results.txt"
+  figures "$name" "$run" || status=1
 done
 exit $status

@@ -7,6 +7,7 @@ root=$(cd "$here/../../.." && pwd)
 build="$root/build/review2"
 export PDK=ihp-sg13g2
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
+source "$here/../figures.sh"
 
 status=0
 for deck in "$here"/*.cir; do
@@ -21,16 +22,6 @@ for deck in "$here"/*.cir; do
     status=1
     continue
   fi
-  if [ ! -s "$run/results.txt" ]; then
-    echo "$name: no results, see $run/ngspice.log" >&2
-    status=1
-    continue
-  fi
-  # A failed measure leaves its value empty.
-  if grep -qvE '^[A-Za-z0-9_]+ = [-+0-9.eE]+$' "$run/results.txt"; then
-    echo "$name: a figure is missing or garbled, see $run/results.txt" >&2
-    status=1
-  fi
-  sed "s/^/$name./" "$run/results.txt"
+  figures "$name" "$run" || status=1
 done
 exit $status
