@@ -1,8 +1,8 @@
 # Ectal build: layouts, views and sign-off
 PYTHON := .venv/bin/python
 ECTAL := target/release/ectal
-# Cells in the sign-off configuration; ectal_dice_1 does not route yet (signoff/pending)
-CELLS := ectal_fill_1 ectal_inv_1 ectal_tap
+# Cells in the sign-off configuration
+CELLS := ectal_dice_1 ectal_fill_1 ectal_inv_1 ectal_tap
 
 .PHONY: all layouts signoff test views clean
 

@@ -57,11 +57,15 @@ pub fn build(placement: &Placement, netlist: &Netlist, template: &Template, dims
                 .iter()
                 .find_map(|q| q.column.finger(channel).map(|g| (q, g)))
                 .filter(|(_, g)| g.left == right);
+            // the wider of two fingers on one junction keeps Act.c past its own gate
+            let past = dims.activ_past_gate + half;
             let x0 = match prev {
+                Some((q, g)) if g.w < f.w => middle(q.x, p.x, dims).min(p.x - past),
                 Some((q, _)) => middle(q.x, p.x, dims),
                 None => p.x - dims.activ_end(half),
             };
             let x1 = match next {
+                Some((q, g)) if g.w < f.w => middle(q.x, p.x, dims).max(p.x + past),
                 Some((q, _)) => middle(q.x, p.x, dims),
                 None => p.x + dims.activ_end(half),
             };
@@ -157,4 +161,51 @@ fn stack(contacts: &[Rect], channel: Channel, template: &Template, dims: &Dims) 
         }
     }
     Ok(Rect::new(first.x0 + first.width() / 2 - half, y0, first.x0 + first.width() / 2 + half, y1))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::tests::{case, kit};
+    use crate::place::{fingers, Column, Placed};
+
+    #[test]
+    fn wider_finger_keeps_act_c_past_its_gate() {
+        // MN0 at 0.74 and MN1 at 0.50 share VSS 0.51 apart, whose middle is only 0.19 past MN0's gate
+        let k = kit();
+        let (netlist, _) = case("two_inverters", "two_inverters");
+        let all = fingers(&netlist, &k.template, &k.dims).unwrap();
+        let n = |device: &str| all.iter().find(|f| f.1.device == device).unwrap().1.clone();
+        let mut narrow = n("MN1");
+        narrow.w = 500;
+        let mut wide = n("MN0");
+        std::mem::swap(&mut wide.left, &mut wide.right);
+        let placement = Placement {
+            placed: vec![
+                Placed { column: Column { gate: "A".into(), n: Some(wide), p: None }, x: 600 },
+                Placed { column: Column { gate: "B".into(), n: Some(narrow), p: None }, x: 1110 },
+            ],
+            width: 1920,
+            solves: Vec::new(),
+        };
+        let devices = build(&placement, &netlist, &k.template, &k.dims).unwrap();
+        let wide_activ = devices.activ.iter().map(|a| a.1).find(|a| a.x0 < 600).unwrap();
+        let narrow_activ = devices.activ.iter().map(|a| a.1).find(|a| a.x0 > 600).unwrap();
+        assert_eq!(wide_activ.x1, 600 + 65 + 230);
+        assert_eq!(narrow_activ.x0, 855);
+        assert_eq!((wide_activ.height(), narrow_activ.height()), (740, 500));
+        // the other order, narrow first, mirrors it
+        let mirrored = Placement {
+            placed: placement.placed.iter().rev().map(|p| {
+                let mut c = p.column.clone();
+                let f = c.n.as_mut().unwrap();
+                std::mem::swap(&mut f.left, &mut f.right);
+                Placed { column: c, x: 1710 - p.x }
+            }).collect(),
+            ..placement
+        };
+        let devices = build(&mirrored, &netlist, &k.template, &k.dims).unwrap();
+        let wide_activ = devices.activ.iter().map(|a| a.1).find(|a| a.x1 > 1110).unwrap();
+        assert_eq!(wide_activ.x0, 1110 - 65 - 230);
+    }
 }

@@ -13,8 +13,10 @@ pub struct Dims {
     pub poly_cnt_to_activ: i64,
     pub end_cap: i64,
     pub poly_space: i64,
+    pub poly_width: i64,
     pub poly_to_activ: i64,
     pub activ_space: i64,
+    pub activ_past_gate: i64,
     pub m1_space: i64,
     pub m1_endcap: i64,
     pub m1_over_cnt: i64,
@@ -26,6 +28,9 @@ pub struct Dims {
     pub m2_width: i64,
     pub m2_space: i64,
     pub m2_over_via: i64,
+    /// Least areas of Metal1 and Metal2, in nm2
+    pub m1_area: i64,
+    pub m2_area: i64,
 }
 
 impl Dims {
@@ -41,8 +46,10 @@ impl Dims {
             poly_cnt_to_activ: r("Cnt_e")?,
             end_cap: r("Gat_c")?,
             poly_space: r("Gat_b")?,
+            poly_width: r("Gat_a")?,
             poly_to_activ: r("Gat_d")?,
             activ_space: r("Act_b")?,
+            activ_past_gate: r("Act_c")?,
             m1_space: r("M1_b")?,
             m1_endcap: r("M1_c1")?,
             m1_over_cnt: r("M1_c")?,
@@ -54,6 +61,8 @@ impl Dims {
             m2_width: r("Mn_a")?,
             m2_space: r("Mn_b")?,
             m2_over_via: r("Mn_c")?,
+            m1_area: (rules.um("M1_d")? * 1e6).round() as i64,
+            m2_area: (rules.um("Mn_d")? * 1e6).round() as i64,
         })
     }
 

@@ -23,6 +23,10 @@ impl Rect {
         self.x1 - self.x0
     }
 
+    pub fn height(&self) -> i64 {
+        self.y1 - self.y0
+    }
+
     /// Euclidean gap between two rectangles, 0 where they touch or overlap.
     pub fn gap(&self, other: &Rect) -> f64 {
         let dx = (other.x0 - self.x1).max(self.x0 - other.x1).max(0) as f64;

@@ -62,6 +62,10 @@ impl Project {
         for solve in solves {
             line += &format!("; {solve}");
         }
+        if let Some(routed) = &built.routed {
+            let plural = if routed.rounds == 1 { "" } else { "s" };
+            line += &format!("; routing settled after {} round{plural} of negotiation", routed.rounds);
+        }
         println!("{line}");
         Ok(())
     }

@@ -12,8 +12,9 @@ use crate::solver::{Lit, Model, Reply, Solve, Solver};
 use crate::template::Template;
 use std::collections::{BTreeMap, BTreeSet};
 
-/// Deterministic limits of each width solve and of the order solve
+/// Deterministic limits of each width solve, the share solve and the order solve
 pub const WIDTH_LIMIT: f64 = 60.0;
+pub const SHARE_LIMIT: f64 = 60.0;
 pub const ORDER_LIMIT: f64 = 30.0;
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -138,8 +139,11 @@ impl<'a> Spacing<'a> {
                     let net = sides(x, fa).1;
                     if net != sides(y, fb).0 {
                         dims.activ_end(ha) + dims.activ_space + dims.activ_end(hb)
-                    } else if self.uncontacted.contains(net) {
+                    } else if self.uncontacted.contains(net) && x.w == y.w {
                         0
+                    } else if self.uncontacted.contains(net) {
+                        // the step between unequal widths stands Act.c past the wider gate and Gat.d off the other
+                        ha + dims.activ_past_gate + dims.poly_to_activ + hb
                     } else {
                         ha + 2 * dims.cnt_to_gate + dims.cnt + hb
                     }
@@ -393,6 +397,32 @@ impl Problem {
     }
 }
 
+/// The least width of a cell in sites, proven OPTIMAL, and where each finger stood in the proof.
+struct Least {
+    sites: i64,
+    found: BTreeMap<usize, (i64, bool)>,
+    solves: Vec<Solve>,
+}
+
+/// Least width first. Where no sensitive pair reaches across, the rows are proven one at a time.
+fn least_width(name: &str, problem: &Problem, solver: &Solver) -> Result<Least, String> {
+    let mut least = Least { sites: 1, found: BTreeMap::new(), solves: Vec::new() };
+    let joint = problem.apart.iter().any(|a| a.across);
+    let groups: Vec<(&str, Vec<Channel>)> =
+        if joint { vec![("place", CHANNELS.to_vec())] } else { vec![("place_n", vec![Channel::N]), ("place_p", vec![Channel::P])] };
+    for (suffix, channels) in &groups {
+        let (mut m, v) = problem.model(&format!("{name}.{suffix}"), channels);
+        m.minimise(&[(v.sites, 1)]);
+        let reply = solver.solve(&m, WIDTH_LIMIT, &["OPTIMAL"])?;
+        least.sites = least.sites.max(reply.value(v.sites));
+        least.solves.push(reply.record(&m.name));
+        for f in problem.rows.iter().zip(CHANNELS).filter(|(_, c)| channels.contains(c)).flat_map(|(r, _)| r.iter()) {
+            least.found.insert(*f, (reply.value(v.xs[*f]), reply.value(v.flips[*f]) != 0));
+        }
+    }
+    Ok(least)
+}
+
 pub fn place(
     name: &str,
     netlist: &Netlist,
@@ -405,32 +435,46 @@ pub fn place(
     if problem.fingers.is_empty() {
         return Err(format!("{name}: no devices to place"));
     }
+    let Least { sites: least, found, mut solves } = least_width(name, &problem, solver)?;
 
-    // Least width first. Where no sensitive pair reaches across, the rows are proven one at a time.
-    let mut solves = Vec::new();
-    let mut least = 1;
-    let mut found: BTreeMap<usize, (i64, bool)> = BTreeMap::new();
-    let joint = problem.apart.iter().any(|a| a.across);
-    let groups: Vec<(&str, Vec<Channel>)> =
-        if joint { vec![("place", CHANNELS.to_vec())] } else { vec![("place_n", vec![Channel::N]), ("place_p", vec![Channel::P])] };
-    for (suffix, channels) in &groups {
-        let (mut m, v) = problem.model(&format!("{name}.{suffix}"), channels);
-        m.minimise(&[(v.sites, 1)]);
-        let reply = solver.solve(&m, WIDTH_LIMIT, &["OPTIMAL"])?;
-        least = least.max(reply.value(v.sites));
-        solves.push(reply.record(&m.name));
-        for f in problem.rows.iter().zip(CHANNELS).filter(|(_, c)| channels.contains(c)).flat_map(|(r, _)| r.iter()) {
-            found.insert(*f, (reply.value(v.xs[*f]), reply.value(v.flips[*f]) != 0));
+    // Then, at that width, the most columns shared by an n-channel and a p-channel finger, and
+    // with those kept, the least span of the nets. Neither tie-break proves OPTIMAL within
+    // reach, so each takes the best answer within its deterministic limit, the same on every run.
+    let (mut m, v) = problem.model(&format!("{name}.share"), &CHANNELS);
+    m.linear(&[(v.sites, 1)], least, least, &[]);
+    m.minimise(&v.pairs.iter().map(|&(_, _, together)| (together, -1)).collect::<Vec<_>>());
+    // start from the rows of the width solves
+    for row in &problem.rows {
+        let mut order: Vec<usize> = row.clone();
+        order.sort_by_key(|f| found[f].0);
+        let nodes: Vec<Option<(usize, bool)>> =
+            std::iter::once(None).chain(order.iter().map(|&f| Some((f, found[&f].1)))).chain(std::iter::once(None)).collect();
+        for (&arc, &var) in &v.arcs {
+            if row.contains(&arc.0.or(arc.1).unwrap().0) {
+                m.hint(var, nodes.windows(2).any(|w| (w[0], w[1]) == arc) as i64);
+            }
+        }
+        for &f in row {
+            m.hint(v.xs[f], found[&f].0);
+            m.hint(v.flips[f], found[&f].1 as i64);
         }
     }
+    for &(_, _, together) in &v.pairs {
+        m.hint(together, 0);
+    }
+    let shares = solver.solve(&m, SHARE_LIMIT, &["OPTIMAL", "FEASIBLE"])?;
+    solves.push(shares.record(&m.name));
+    let shared: i64 = v.pairs.iter().map(|&(_, _, together)| shares.value(together)).sum();
 
-    // Then, at that width, the rows that share the most columns and span the nets least. This
-    // tie-break does not prove OPTIMAL within reach, so it takes the best answer found within its
-    // deterministic limit, which is the same on every run.
     let (mut m, v) = problem.model(&format!("{name}.order"), &CHANNELS);
     m.linear(&[(v.sites, 1)], least, least, &[]);
+    let lits: Vec<(usize, i64)> = v.pairs.iter().map(|&(_, _, together)| (together, 1)).collect();
+    m.linear(&lits, shared, lits.len() as i64, &[]);
+    // Both models are built alike up to here, so the share answer is a whole start.
+    for var in 0..shares.values.len() {
+        m.hint(var, shares.value(var));
+    }
     let mut objective = Vec::new();
-    let mut heaviest = 0;
     for (net, ends) in problem.terminals(&v) {
         // Nets with more terminals weigh more, which favours the storage ring and the clock.
         let lo = m.int(&format!("lo_{net}"), -problem.x_top, problem.x_top);
@@ -444,35 +488,10 @@ pub fn place(
             m.linear(&above, -4 * problem.x_top, -*constant, &[]);
         }
         let weight = ends.len() as i64;
-        heaviest += weight;
         objective.push((hi, weight));
         objective.push((lo, -weight));
     }
-    // One more shared column outweighs any change of span.
-    for &(_, _, together) in &v.pairs {
-        objective.push((together, -2 * heaviest * problem.x_top));
-    }
     m.minimise(&objective);
-    // start from the rows of the width solves
-    for row in &problem.rows {
-        let mut order: Vec<usize> = row.clone();
-        order.sort_by_key(|f| found[f].0);
-        let nodes: Vec<Option<(usize, bool)>> =
-            std::iter::once(None).chain(order.iter().map(|&f| Some((f, found[&f].1)))).chain(std::iter::once(None)).collect();
-        for (&arc, &var) in &v.arcs {
-            let chosen = row.contains(&arc.0.or(arc.1).unwrap().0) && nodes.windows(2).any(|w| (w[0], w[1]) == arc);
-            if row.contains(&arc.0.or(arc.1).unwrap().0) {
-                m.hint(var, chosen as i64);
-            }
-        }
-        for &f in row {
-            m.hint(v.xs[f], found[&f].0);
-            m.hint(v.flips[f], found[&f].1 as i64);
-        }
-    }
-    for &(_, _, together) in &v.pairs {
-        m.hint(together, 0);
-    }
     let reply = solver.solve(&m, ORDER_LIMIT, &["OPTIMAL", "FEASIBLE"])?;
     solves.push(reply.record(&m.name));
 
@@ -569,12 +588,20 @@ mod tests {
         assert_eq!(spacing.between(&n(0), true, &n(1), true), 395);
         // the other order faces Y with VSS, a break
         assert_eq!(spacing.between(&n(0), false, &n(1), false), 1020);
+        // MN1 narrower: the Activ step stands Act.c 0.23 past MN0's gate and Gat.d 0.07 off MN1's, 0.065 + 0.23 + 0.07 + 0.065
+        let narrow = |i: usize, w: i64| {
+            let mut c = n(i);
+            c.n.as_mut().unwrap().w = w;
+            c
+        };
+        assert_eq!(spacing.between(&narrow(1, 500), false, &n(0), false), 430);
+        assert_eq!(spacing.between(&n(0), true, &narrow(1, 500), true), 430);
     }
 
     #[test]
     fn nand2_shares_and_flips() {
         let p = placed("nand2", "nand2").unwrap();
-        assert_eq!(status(&p), ["OPTIMAL", "OPTIMAL", "OPTIMAL"]);
+        assert_eq!(status(&p), ["OPTIMAL", "OPTIMAL", "OPTIMAL", "OPTIMAL"]);
         assert_eq!(p.placed.len(), 2);
         // shared junctions in both rows: gates one contacted pitch apart, four sites
         assert_eq!(p.placed[1].x - p.placed[0].x, 510);
@@ -695,6 +722,13 @@ mod tests {
         }
     }
 
+    /// The least width alone, with its solves, for a look at what the pairs cost.
+    fn width_only(name: &str, netlist: &Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<(i64, Vec<Solve>), String> {
+        let problem = Problem::new(netlist, cell, template, dims)?;
+        let least = least_width(name, &problem, solver)?;
+        Ok((least.sites * template.site_width, least.solves))
+    }
+
     fn dice() -> (Netlist, CellFile) {
         let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
         let netlist = Netlist::load(&root.join("ectal_dice_1.cdl")).unwrap();
@@ -708,14 +742,16 @@ mod tests {
         let (netlist, cell) = dice();
         let free = CellFile { sensitive: Vec::new(), ..cell.clone() };
         let with = place("dice_pairs", &netlist, &cell, &k.template, &k.dims, &solver("dice_pairs")).unwrap();
-        let without = place("dice_free", &netlist, &free, &k.template, &k.dims, &solver("dice_free")).unwrap();
-        for p in [&with, &without] {
-            for s in &p.solves {
-                println!("{} sites: {s}", p.width / 480);
-            }
-            assert_eq!(status(p)[..2], ["OPTIMAL", "OPTIMAL"]);
+        let (without, free_solves) = width_only("dice_free", &netlist, &free, &k.template, &k.dims, &solver("dice_free")).unwrap();
+        for s in &with.solves {
+            println!("{} sites with the pairs: {s}", with.width / 480);
         }
-        assert_eq!((with.width / 480, without.width / 480), (19, 18));
+        for s in &free_solves {
+            println!("{} sites without: {s}", without / 480);
+        }
+        assert_eq!(status(&with)[..2], ["OPTIMAL", "OPTIMAL"]);
+        assert!(free_solves.iter().all(|s| s.status == "OPTIMAL"));
+        assert_eq!((with.width / 480, without / 480), (19, 18));
         let reach = k.dims.activ_end(0);
         for [a, b] in &cell.sensitive {
             for channel in CHANNELS {
@@ -731,12 +767,10 @@ mod tests {
             }
         }
 
-        // The routing of the DICE, q0 to q3 and CLK among its nets, is a listed miss while it fails.
-        let pending = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending")).unwrap();
-        let listed = pending.lines().any(|l| l.starts_with("miss:dice_routes "));
-        match crate::cell::finish(netlist, &cell, with, &k.template, &k.dims, &solver("dice_route")) {
-            Ok(_) => assert!(!listed, "ectal_dice_1 routes, so miss:dice_routes leaves signoff/pending"),
-            Err(e) => assert!(listed, "ectal_dice_1 does not route and miss:dice_routes is not listed: {e}"),
+        // q0 to q3 and CLK, which ran out of room together in the first probe, route with the rest
+        let built = crate::cell::finish(netlist, &cell, with, &k.template, &k.dims, &solver("dice_route")).unwrap();
+        for net in ["q0", "q1", "q2", "q3", "CLK"] {
+            assert!(built.shapes.on("metal1_drw").any(|(_, n)| n.as_deref() == Some(net)), "no Metal1 on {net}");
         }
     }
 }

@@ -6,7 +6,9 @@
 //! The nets first negotiate: each takes its cheapest tree while pieces that clash with other
 //! nets cost more, round after round, until no two nets clash. Each net's tree then starts the
 //! search of its own CP-SAT model, a flow of one unit from its root terminal to every other
-//! terminal and chosen pin access, over the pieces that no other net's metal excludes.
+//! terminal and chosen pin access, over the pieces that no other net's metal excludes. Last,
+//! gaps between shapes of one net below the layer's spacing are filled, and islands of metal
+//! below the least area are lengthened.
 
 use crate::devices::Devices;
 use crate::dims::Dims;
@@ -65,6 +67,8 @@ pub struct Routed {
     pub shapes: Vec<(Layer, Rect, String)>,
     pub access: Vec<(String, i64, i64)>,
     pub solves: Vec<Solve>,
+    /// Rounds of negotiation until no two nets clashed
+    pub rounds: usize,
 }
 
 struct Terminal {
@@ -129,6 +133,16 @@ fn spacing(dims: &Dims, layer: Layer) -> i64 {
     }
 }
 
+fn least_width(dims: &Dims, layer: Layer) -> i64 {
+    match layer {
+        Layer::Poly => dims.poly_width,
+        Layer::Cont => dims.cnt,
+        Layer::Metal1 => dims.m1_width,
+        Layer::Via1 => dims.via,
+        Layer::Metal2 => dims.m2_width,
+    }
+}
+
 fn clash(a: &[(Layer, Rect)], b: &[(Layer, Rect)], dims: &Dims) -> bool {
     a.iter().any(|(la, ra)| b.iter().any(|(lb, rb)| la == lb && too_close(ra, rb, spacing(dims, *la))))
 }
@@ -179,7 +193,9 @@ pub fn route(
     let mut history = vec![0i64; pieces.len()];
     let mut pressure = 1;
     let mut settled = false;
+    let mut rounds = 0;
     for _ in 0..NEGOTIATIONS {
+        rounds += 1;
         for (n, net) in nets.iter().enumerate() {
             for &e in &trees[n] {
                 owners[e].remove(&n);
@@ -231,8 +247,169 @@ pub fn route(
         trees[n] = var.iter().filter(|(_, &v)| reply.value(v) != 0).map(|(&e, _)| e).collect();
         taken.extend(trees[n].iter().map(|&e| (e, net.clone())));
     }
-    let (shapes, access) = decode(&pieces, &taken);
-    Ok(Routed { shapes, access, solves })
+    let (mut shapes, access) = decode(&pieces, &taken);
+    let mut drawn: Vec<(Layer, Rect, String)> = fixed.metal1.iter().map(|(r, n)| (Layer::Metal1, *r, n.clone())).collect();
+    drawn.extend(devices.gates.iter().map(|g| (Layer::Poly, g.rect, g.net.clone())));
+    let bridges = bridges(&shapes, &drawn, dims).map_err(|why| format!("{name}: {why}"))?;
+    shapes.extend(bridges);
+    widen(&mut shapes, &drawn, width, dims).map_err(|why| format!("{name}: {why}"))?;
+    shapes.sort();
+    Ok(Routed { shapes, access, solves, rounds })
+}
+
+/// Fill between two shapes of one net that face each other closer than their layer's spacing,
+/// which the kit's space and notch rules flag although the net is one. The pieces keep other
+/// nets away but not their own, so a tree that leaves and comes back leaves such gaps.
+fn bridges(routed: &[(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], dims: &Dims) -> Result<Vec<(Layer, Rect, String)>, String> {
+    let all: Vec<&(Layer, Rect, String)> = routed.iter().chain(fixed.iter()).collect();
+    let mut out = Vec::new();
+    for (i, &(layer, a, ref net)) in all.iter().copied().enumerate() {
+        if !matches!(layer, Layer::Poly | Layer::Metal1 | Layer::Metal2) {
+            continue;
+        }
+        let space = spacing(dims, layer);
+        for &(other_layer, b, ref other_net) in all[i + 1..].iter().copied() {
+            if other_layer != layer || other_net != net || a.touches(&b) || a.gap(&b) >= space as f64 {
+                continue;
+            }
+            let (x0, x1) = (a.x0.max(b.x0), a.x1.min(b.x1));
+            let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+            let fills: Vec<Vec<Rect>> = if x0 < x1 {
+                vec![vec![Rect::new(x0, y1, x1, y0)]]
+            } else if y0 < y1 {
+                vec![vec![Rect::new(x1, y0, x0, y1)]]
+            } else {
+                corner_fills(&a, &b, least_width(dims, layer), dims)
+            };
+            let clear = |fill: &Vec<Rect>| fill.iter().all(|f| all.iter().all(|o| o.0 != layer || &o.2 == net || !too_close(f, &o.1, space)));
+            let Some(fill) = fills.into_iter().find(clear) else {
+                return Err(format!("{net} leaves a gap on {layer:?} between x {x1} and {x0} nm, y {y1} and {y0} nm, too near another net to fill"));
+            };
+            out.extend(fill.into_iter().map(|f| (layer, f, net.clone())));
+        }
+    }
+    Ok(out)
+}
+
+/// Ways to join two rectangles that face each other across a corner: a square over both
+/// corners, or an L of two arms of the layer's width along either of them.
+fn corner_fills(a: &Rect, b: &Rect, width: i64, dims: &Dims) -> Vec<Vec<Rect>> {
+    let (left, right) = if a.x1 < b.x0 { (a, b) } else { (b, a) };
+    let (lx, rx) = (left.x1, right.x0);
+    let up = left.y1 < right.y0;
+    let (ly, ry) = if up { (left.y1, right.y0) } else { (left.y0, right.y1) };
+    let (dx, dy) = (rx - lx, (ry - ly).abs());
+    let t = dims.up(((width - dx.min(dy) + 1) / 2).max(dims.grid));
+    let g = dims.grid;
+    // signed steps towards the right rectangle in y
+    let s = if up { 1 } else { -1 };
+    vec![
+        vec![Rect::new(lx - t, ly - s * t, rx + t, ry + s * t)],
+        vec![Rect::new(lx - width, ly - s * g, lx, ry + s * width), Rect::new(lx - width, ry, rx + g, ry + s * width)],
+        vec![Rect::new(lx - g, ly - s * width, rx + width, ly), Rect::new(rx, ly - s * width, rx + width, ry + s * g)],
+    ]
+}
+
+/// Area of a union of rectangles.
+fn union_area(rects: &[Rect]) -> i64 {
+    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    xs.sort();
+    xs.dedup();
+    let mut area = 0;
+    for pair in xs.windows(2) {
+        let mut spans: Vec<(i64, i64)> = rects.iter().filter(|r| r.x0 <= pair[0] && pair[1] <= r.x1).map(|r| (r.y0, r.y1)).collect();
+        spans.sort();
+        let mut covered = 0;
+        let mut reach = i64::MIN;
+        for (y0, y1) in spans {
+            covered += (y1 - y0.max(reach)).max(0);
+            reach = reach.max(y1);
+        }
+        area += covered * (pair[1] - pair[0]);
+    }
+    area
+}
+
+/// Lengthen a routed island of Metal1 or Metal2 that falls short of the layer's least area
+/// (M1.d, M2.d) along its longest rectangle, clear of other nets. An island that touches a
+/// contact stack or a rail is large enough already.
+fn widen(routed: &mut [(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], width: i64, dims: &Dims) -> Result<(), String> {
+    for (layer, least) in [(Layer::Metal1, dims.m1_area), (Layer::Metal2, dims.m2_area)] {
+        let space = spacing(dims, layer);
+        let mine: Vec<usize> = (0..routed.len()).filter(|&i| routed[i].0 == layer).collect();
+        let mut all: Vec<(Rect, String, Option<usize>)> = mine.iter().map(|&i| (routed[i].1, routed[i].2.clone(), Some(i))).collect();
+        all.extend(fixed.iter().filter(|s| s.0 == layer).map(|s| (s.1, s.2.clone(), None)));
+        // islands of touching shapes of one net
+        let mut island: Vec<usize> = (0..all.len()).collect();
+        fn root(island: &mut [usize], k: usize) -> usize {
+            let mut r = k;
+            while island[r] != r {
+                r = island[r];
+            }
+            island[k] = r;
+            r
+        }
+        for a in 0..all.len() {
+            for b in a + 1..all.len() {
+                if all[a].1 == all[b].1 && all[a].0.touches(&all[b].0) {
+                    let (x, y) = (root(&mut island, a), root(&mut island, b));
+                    island[x] = y;
+                }
+            }
+        }
+        let mut members: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
+        for k in 0..all.len() {
+            let r = root(&mut island, k);
+            members.entry(r).or_default().push(k);
+        }
+        for group in members.values() {
+            let rects: Vec<Rect> = group.iter().map(|&k| all[k].0).collect();
+            let area = union_area(&rects);
+            if area >= least || group.iter().any(|&k| all[k].2.is_none()) {
+                continue;
+            }
+            let &longest = group.iter().max_by_key(|&&k| (all[k].0.width().max(all[k].0.height()), all[k].0.x0, all[k].0.y0)).unwrap();
+            let (rect, net) = (all[longest].0, all[longest].1.clone());
+            let along_x = rect.width() >= rect.height();
+            let across = if along_x { rect.height() } else { rect.width() };
+            let fits = |r: &Rect| {
+                r.x0 >= space / 2 && r.x1 <= width - space / 2 && all.iter().all(|o| o.1 == net || !too_close(r, &o.0, space))
+            };
+            let large = |r: &Rect| {
+                let mut grown: Vec<Rect> = group.iter().filter(|&&k| k != longest).map(|&k| all[k].0).collect();
+                grown.push(*r);
+                union_area(&grown) >= least
+            };
+            // the least added length along the rectangle and across it, split between its ends as room allows
+            let steps = least / across.min(rect.width().max(rect.height())) / dims.grid + 1;
+            let mut longer: Option<Rect> = None;
+            for along in 0..=steps {
+                for across in 0..=steps {
+                    let (a, c) = (along * dims.grid, across * dims.grid);
+                    for (l, r) in [(a, 0), (0, a), (a / 2, a - a / 2)] {
+                        for (d, u) in [(c, 0), (0, c), (c / 2, c - c / 2)] {
+                            let r = if along_x {
+                                Rect::new(rect.x0 - l, rect.y0 - d, rect.x1 + r, rect.y1 + u)
+                            } else {
+                                Rect::new(rect.x0 - d, rect.y0 - l, rect.x1 + u, rect.y1 + r)
+                            };
+                            let smaller = longer.is_none_or(|best| r.width() * r.height() < best.width() * best.height());
+                            if smaller && large(&r) && fits(&r) {
+                                longer = Some(r);
+                            }
+                        }
+                    }
+                }
+            }
+            let longer = longer.ok_or_else(|| {
+                format!("{net} has {area} nm2 of {layer:?} at x {} nm, y {} nm, below its least area, with no room to lengthen it", rect.x0, rect.y0)
+            })?;
+            let index = all[longest].2.unwrap();
+            routed[index].1 = longer;
+            all[longest].0 = longer;
+        }
+    }
+    Ok(())
 }
 
 /// Rounds of negotiation before the routing gives up
@@ -348,7 +525,9 @@ fn candidates(
     for (k, &y) in ys.iter().enumerate() {
         for t in 0..grid.m2.len().saturating_sub(1) {
             let (x0, x1) = (grid.m2[t], grid.m2[t + 1]);
-            let rect = Rect::new(x0 - m2_end, y - dims.m2_width / 2, x1 + m2_end, y + dims.m2_width / 2);
+            // stop short of the cell side, where the landing across the track holds the via
+            let (left, right) = ((x0 - m2_end).max(dims.m2_space / 2), (x1 + m2_end).min(width - dims.m2_space / 2));
+            let rect = Rect::new(left, y - dims.m2_width / 2, right, y + dims.m2_width / 2);
             pieces.push(wire_piece(vec![Node::M2(t, k), Node::M2(t + 1, k)], vec![(Layer::Metal2, rect)], 4 * (x1 - x0) / dims.grid));
         }
     }
@@ -383,6 +562,14 @@ fn candidates(
     for piece in pieces.iter_mut() {
         let shapes: Vec<(Layer, Rect)> = piece.drawn.iter().chain(piece.reserved.iter()).copied().collect();
         let (lo, hi) = shapes.iter().fold((i64::MAX, i64::MIN), |(lo, hi), (_, r)| (lo.min(r.x0), hi.max(r.x1)));
+        // a mirrored neighbour's metal meets ours at the cell side
+        let inside = shapes.iter().all(|(layer, r)| {
+            let half = spacing(dims, *layer) / 2;
+            matches!(layer, Layer::Cont | Layer::Poly) || (r.x0 >= half && r.x1 <= width - half)
+        });
+        if !inside {
+            piece.nets.clear();
+        }
         piece.nets.retain(|net| {
             let near = ports.contains(net)
                 || window.get(net.as_str()).is_some_and(|&(a, b)| hi >= a - reach && lo <= b + reach);
@@ -804,5 +991,80 @@ pub fn channel_of_supply(net: &str) -> Option<Channel> {
         "VSS" => Some(Channel::N),
         "VDD" => Some(Channel::P),
         _ => None,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::tests::kit;
+
+    fn metal(layer: Layer, x0: i64, y0: i64, x1: i64, y1: i64, net: &str) -> (Layer, Rect, String) {
+        (layer, Rect::new(x0, y0, x1, y1), net.to_string())
+    }
+
+    #[test]
+    fn union_area_by_hand() {
+        // two 200 x 100 overlapping by 50 in x, and one inside the first
+        let rects = [Rect::new(0, 0, 200, 100), Rect::new(150, 0, 350, 100), Rect::new(10, 10, 20, 20)];
+        assert_eq!(union_area(&rects), 35_000);
+        assert_eq!(union_area(&[]), 0);
+    }
+
+    #[test]
+    fn gap_of_one_net_is_filled_only_below_the_spacing() {
+        let k = kit();
+        // Metal2 space 0.21: a gap of 0.205 is filled, one of 0.21 is left
+        let near = [metal(Layer::Metal2, 0, 0, 200, 500, "a"), metal(Layer::Metal2, 0, 705, 200, 1200, "a")];
+        assert_eq!(bridges(&near, &[], &k.dims).unwrap(), vec![metal(Layer::Metal2, 0, 500, 200, 705, "a")]);
+        let apart = [metal(Layer::Metal2, 0, 0, 200, 500, "a"), metal(Layer::Metal2, 0, 710, 200, 1200, "a")];
+        assert!(bridges(&apart, &[], &k.dims).unwrap().is_empty());
+        // two nets at the same gap are the router's business, not a fill
+        let two = [metal(Layer::Metal2, 0, 0, 200, 500, "a"), metal(Layer::Metal2, 0, 705, 200, 1200, "b")];
+        assert!(bridges(&two, &[], &k.dims).unwrap().is_empty());
+    }
+
+    #[test]
+    fn corner_gap_takes_a_fill_clear_of_other_nets() {
+        let k = kit();
+        // Metal1 space 0.18: corners 0.10 apart in x and 0.10 in y
+        let a = metal(Layer::Metal1, 0, 0, 160, 600, "a");
+        let b = metal(Layer::Metal1, 260, 700, 900, 860, "a");
+        let fill = bridges(&[a.clone(), b.clone()], &[], &k.dims).unwrap();
+        assert_eq!(fill.len(), 1);
+        assert!(fill[0].1.overlaps(&a.1) && fill[0].1.overlaps(&b.1), "{fill:?}");
+        // with another net just right of the corner, an L along the first shape is left
+        let other = metal(Layer::Metal1, 420, 300, 580, 600, "c");
+        let fill = bridges(&[a.clone(), b.clone()], std::slice::from_ref(&other), &k.dims).unwrap();
+        assert!(fill.len() == 2 && fill.iter().all(|f| !too_close(&f.1, &other.1, k.dims.m1_space)), "{fill:?}");
+        // and with no room at all the cell fails, naming the net
+        let blocker = metal(Layer::Metal1, 200, 620, 240, 660, "c");
+        let err = bridges(&[a, b], &[blocker], &k.dims).unwrap_err();
+        assert!(err.starts_with("a leaves a gap on Metal1"), "{err}");
+    }
+
+    #[test]
+    fn short_island_is_lengthened_to_the_least_area() {
+        let k = kit();
+        // a 0.26 x 0.21 pad alone: 0.0546 um2 against M1.d 0.09
+        let mut routed = vec![metal(Layer::Metal1, 1000, 1000, 1260, 1210, "a")];
+        widen(&mut routed, &[], 5000, &k.dims).unwrap();
+        let area = routed[0].1.width() * routed[0].1.height();
+        assert!(area >= k.dims.m1_area && area < k.dims.m1_area + 210 * k.dims.grid, "{:?}", routed[0].1);
+        // an island on a contact stack is left alone
+        let mut touching = vec![metal(Layer::Metal1, 1000, 1000, 1260, 1210, "a")];
+        let stack = [metal(Layer::Metal1, 1000, 500, 1160, 1000, "a")];
+        widen(&mut touching, &stack, 5000, &k.dims).unwrap();
+        assert_eq!(touching[0].1, Rect::new(1000, 1000, 1260, 1210));
+        // boxed in by other nets on every side, it fails
+        let mut boxed = vec![metal(Layer::Metal1, 1000, 1000, 1260, 1210, "a")];
+        let walls = [
+            metal(Layer::Metal1, 640, 600, 820, 1600, "b"),
+            metal(Layer::Metal1, 1440, 600, 1620, 1600, "b"),
+            metal(Layer::Metal1, 640, 640, 1620, 820, "b"),
+            metal(Layer::Metal1, 640, 1390, 1620, 1570, "b"),
+        ];
+        let err = widen(&mut boxed, &walls, 5000, &k.dims).unwrap_err();
+        assert!(err.contains("below its least area"), "{err}");
     }
 }

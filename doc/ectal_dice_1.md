@@ -116,7 +116,7 @@ A maximum step of 150 ps, a twentieth of the strike window, gave critical charge
 
 ## Layout
 
-The placement proves the least width of each device row on its own, with every diffusion of one node of a sensitive pair at least 2.0 um from every diffusion of the other. The joined diffusions f0p and f0n count with q0, and f2p and f2n with q2. A second solve then sets the two rows side by side at that width, sharing columns between n-channel and p-channel fingers of one gate net where it can and keeping the nets short. That solve stops at its deterministic limit with the best order found.
+The placement proves the least width of each device row on its own, with every diffusion of one node of a sensitive pair at least 2.0 um from every diffusion of the other. The joined diffusions f0p and f0n count with q0, and f2p and f2n with q2. Two more solves then set the rows side by side at that width. The first looks for the most columns in which an n-channel and a p-channel finger of one gate net share a gate line. The second keeps at least that many shared columns and shortens the nets, weighting each net by its number of terminals, so the storage ring and the clock count most. Both stop at their deterministic limits with the best answer found.
 
 | placement | sites | area (um2) | against sg13g2_dlhq_1 (30.84 um2) |
 |---|---|---|---|
@@ -125,4 +125,22 @@ The placement proves the least width of each device row on its own, with every d
 
 Both widths come from `cargo test --release dice_least_width_with_and_without_pairs -- --nocapture`, where each row's width solve ended OPTIMAL.
 
-The cell does not route yet, so it has no layout and stays out of the sign-off configuration, as signoff/pending says under unbuilt:ectal_dice_1 and miss:dice_routes. In the placements found so far most gate lines stand alone in their row, and lone lines of the two rows often stand within a few tens of nm of each other in x. Their gate contacts then compete for the same few tracks between the rows, and the negotiated routing ends each time with some nets still clashing.
+`ectal build ectal_dice_1` gave these solves and models.
+
+| solve | status | variables | constraints | deterministic s |
+|---|---|---|---|---|
+| n-channel row width | OPTIMAL | 762 | 706 | 23.83 |
+| p-channel row width | OPTIMAL | 762 | 706 | 21.70 |
+| shared columns | FEASIBLE, 9 shared of at most 13 | 1494 | 1449 | 60.00 (limit) |
+| order | FEASIBLE | 1526 | 1570 | 30.05 (limit) |
+| routing, each of 12 nets | OPTIMAL | 134 to 370 | 99 to 237 | 0.35 at most |
+
+The routing negotiation settled after 115 rounds. The whole build took 6 min 48 s of wall time with one solver worker: 1 min 45 s in the width solves, 2 min 41 s in the shared-column solve, 1 min 40 s in the order solve and 42 s in routing.
+
+The shared columns are what let the cell route. A shared column has one gate line across both rows, and its contact can sit on any track between them. In the first placements most gate lines stood alone, and lone lines of the two rows often stood a few tens of nm apart in x, so their contacts competed for the same few tracks and the negotiation never settled.
+
+The drawn layout needed four fixes that the inverter had not shown. Where two fingers of unequal width share a junction, the wider Activ reaches Act.c (0.23 um) past its own gate, and an uncontacted junction between unequal widths stands 0.43 um between gate centres instead of 0.395 um. A net's own shapes that face each other closer than the layer's spacing are joined, and a routed island of Metal1 or Metal2 below the least area (M1.d, M2.d) is lengthened clear of other nets. Metal2 between the pin tracks stops half a Metal2 space short of the cell side, so that mirrored neighbours abut cleanly.
+
+## Known weakness
+
+Whether the cell routes depends on which order the two tie-break solves return. With the shared-column solve stopped at 30 deterministic s, it found 7 shared columns, the order solve returned another order at the same width, and the negotiation still had nets clashing after 2000 rounds. We kept the 60 s limit, at which the order routes, and no test yet covers other orders of the same width.
