@@ -195,15 +195,13 @@ mod tests {
         assert_eq!(narrow_activ.x0, 855);
         assert_eq!((wide_activ.height(), narrow_activ.height()), (740, 500));
         // the other order, narrow first, mirrors it
-        let mirrored = Placement {
-            placed: placement.placed.iter().rev().map(|p| {
-                let mut c = p.column.clone();
-                let f = c.n.as_mut().unwrap();
-                std::mem::swap(&mut f.left, &mut f.right);
-                Placed { column: c, x: 1710 - p.x }
-            }).collect(),
-            ..placement
+        let turned = |p: &Placed| {
+            let mut column = p.column.clone();
+            let f = column.n.as_mut().unwrap();
+            std::mem::swap(&mut f.left, &mut f.right);
+            Placed { column, x: 1710 - p.x }
         };
+        let mirrored = Placement { placed: placement.placed.iter().rev().map(turned).collect(), ..placement };
         let devices = build(&mirrored, &netlist, &k.template, &k.dims).unwrap();
         let wide_activ = devices.activ.iter().map(|a| a.1).find(|a| a.x1 > 1110).unwrap();
         assert_eq!(wide_activ.x0, 1110 - 65 - 230);

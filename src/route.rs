@@ -133,7 +133,7 @@ fn spacing(dims: &Dims, layer: Layer) -> i64 {
     }
 }
 
-fn least_width(dims: &Dims, layer: Layer) -> i64 {
+fn layer_width(dims: &Dims, layer: Layer) -> i64 {
     match layer {
         Layer::Poly => dims.poly_width,
         Layer::Cont => dims.cnt,
@@ -279,7 +279,7 @@ fn bridges(routed: &[(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], di
             } else if y0 < y1 {
                 vec![vec![Rect::new(x1, y0, x0, y1)]]
             } else {
-                corner_fills(&a, &b, least_width(dims, layer), dims)
+                corner_fills(&a, &b, layer_width(dims, layer), dims)
             };
             let clear = |fill: &Vec<Rect>| fill.iter().all(|f| all.iter().all(|o| o.0 != layer || &o.2 == net || !too_close(f, &o.1, space)));
             let Some(fill) = fills.into_iter().find(clear) else {
@@ -330,9 +330,9 @@ fn union_area(rects: &[Rect]) -> i64 {
     area
 }
 
-/// Lengthen a routed island of Metal1 or Metal2 that falls short of the layer's least area
-/// (M1.d, M2.d) along its longest rectangle, clear of other nets. An island that touches a
-/// contact stack or a rail is large enough already.
+/// Grow the longest rectangle of a routed island of Metal1 or Metal2 that falls short of the
+/// layer's least area (M1.d, M2.d), by the least area that keeps clear of other nets. An island
+/// that touches a contact stack or a rail is large enough already.
 fn widen(routed: &mut [(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], width: i64, dims: &Dims) -> Result<(), String> {
     for (layer, least) in [(Layer::Metal1, dims.m1_area), (Layer::Metal2, dims.m2_area)] {
         let space = spacing(dims, layer);
@@ -371,7 +371,7 @@ fn widen(routed: &mut [(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], 
             let &longest = group.iter().max_by_key(|&&k| (all[k].0.width().max(all[k].0.height()), all[k].0.x0, all[k].0.y0)).unwrap();
             let (rect, net) = (all[longest].0, all[longest].1.clone());
             let along_x = rect.width() >= rect.height();
-            let across = if along_x { rect.height() } else { rect.width() };
+            let thickness = rect.width().min(rect.height());
             let fits = |r: &Rect| {
                 r.x0 >= space / 2 && r.x1 <= width - space / 2 && all.iter().all(|o| o.1 == net || !too_close(r, &o.0, space))
             };
@@ -381,21 +381,21 @@ fn widen(routed: &mut [(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], 
                 union_area(&grown) >= least
             };
             // the least added length along the rectangle and across it, split between its ends as room allows
-            let steps = least / across.min(rect.width().max(rect.height())) / dims.grid + 1;
+            let steps = least / thickness / dims.grid + 1;
             let mut longer: Option<Rect> = None;
             for along in 0..=steps {
                 for across in 0..=steps {
                     let (a, c) = (along * dims.grid, across * dims.grid);
-                    for (l, r) in [(a, 0), (0, a), (a / 2, a - a / 2)] {
-                        for (d, u) in [(c, 0), (0, c), (c / 2, c - c / 2)] {
-                            let r = if along_x {
-                                Rect::new(rect.x0 - l, rect.y0 - d, rect.x1 + r, rect.y1 + u)
+                    for (start, end) in [(a, 0), (0, a), (a / 2, a - a / 2)] {
+                        for (below, above) in [(c, 0), (0, c), (c / 2, c - c / 2)] {
+                            let grown = if along_x {
+                                Rect::new(rect.x0 - start, rect.y0 - below, rect.x1 + end, rect.y1 + above)
                             } else {
-                                Rect::new(rect.x0 - d, rect.y0 - l, rect.x1 + u, rect.y1 + r)
+                                Rect::new(rect.x0 - below, rect.y0 - start, rect.x1 + above, rect.y1 + end)
                             };
-                            let smaller = longer.is_none_or(|best| r.width() * r.height() < best.width() * best.height());
-                            if smaller && large(&r) && fits(&r) {
-                                longer = Some(r);
+                            let smaller = longer.is_none_or(|best| grown.width() * grown.height() < best.width() * best.height());
+                            if smaller && large(&grown) && fits(&grown) {
+                                longer = Some(grown);
                             }
                         }
                     }
