@@ -95,6 +95,26 @@ pub fn cover(rects: &[Rect]) -> Vec<Rect> {
     out
 }
 
+/// Area of a union of rectangles.
+pub fn union_area(rects: &[Rect]) -> i64 {
+    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
+    xs.sort();
+    xs.dedup();
+    let mut area = 0;
+    for pair in xs.windows(2) {
+        let mut spans: Vec<(i64, i64)> = rects.iter().filter(|r| r.x0 <= pair[0] && pair[1] <= r.x1).map(|r| (r.y0, r.y1)).collect();
+        spans.sort();
+        let mut covered = 0;
+        let mut reach = i64::MIN;
+        for (y0, y1) in spans {
+            covered += (y1 - y0.max(reach)).max(0);
+            reach = reach.max(y1);
+        }
+        area += covered * (pair[1] - pair[0]);
+    }
+    area
+}
+
 /// Closer than `space` and not one shape: a spacing conflict between different nets.
 pub fn too_close(a: &Rect, b: &Rect, space: i64) -> bool {
     a.overlaps(b) || a.touches(b) || a.gap(b) < space as f64
@@ -156,6 +176,14 @@ mod tests {
         assert!(too_close(&a, &Rect::new(100, 0, 300, 10), 180));
         assert!(a.touches(&Rect::new(100, 50, 200, 60)));
         assert!(!a.touches(&Rect::new(100, 100, 200, 160)));
+    }
+
+    #[test]
+    fn union_area_by_hand() {
+        // two 200 x 100 overlapping by 50 in x, and one inside the first
+        let rects = [Rect::new(0, 0, 200, 100), Rect::new(150, 0, 350, 100), Rect::new(10, 10, 20, 20)];
+        assert_eq!(union_area(&rects), 35_000);
+        assert_eq!(union_area(&[]), 0);
     }
 
     #[test]

@@ -12,7 +12,7 @@
 
 use crate::devices::Devices;
 use crate::dims::Dims;
-use crate::geom::{too_close, Rect};
+use crate::geom::{too_close, union_area, Rect};
 use crate::netlist::{Channel, Netlist};
 use crate::solver::{Lit, Model, Solve, Solver};
 use crate::template::Template;
@@ -308,26 +308,6 @@ fn corner_fills(a: &Rect, b: &Rect, width: i64, dims: &Dims) -> Vec<Vec<Rect>> {
         vec![Rect::new(lx - width, ly - s * g, lx, ry + s * width), Rect::new(lx - width, ry, rx + g, ry + s * width)],
         vec![Rect::new(lx - g, ly - s * width, rx + width, ly), Rect::new(rx, ly - s * width, rx + width, ry + s * g)],
     ]
-}
-
-/// Area of a union of rectangles.
-fn union_area(rects: &[Rect]) -> i64 {
-    let mut xs: Vec<i64> = rects.iter().flat_map(|r| [r.x0, r.x1]).collect();
-    xs.sort();
-    xs.dedup();
-    let mut area = 0;
-    for pair in xs.windows(2) {
-        let mut spans: Vec<(i64, i64)> = rects.iter().filter(|r| r.x0 <= pair[0] && pair[1] <= r.x1).map(|r| (r.y0, r.y1)).collect();
-        spans.sort();
-        let mut covered = 0;
-        let mut reach = i64::MIN;
-        for (y0, y1) in spans {
-            covered += (y1 - y0.max(reach)).max(0);
-            reach = reach.max(y1);
-        }
-        area += covered * (pair[1] - pair[0]);
-    }
-    area
 }
 
 /// Grow the longest rectangle of a routed island of Metal1 or Metal2 that falls short of the
@@ -1004,14 +984,6 @@ mod tests {
     }
 
     #[test]
-    fn union_area_by_hand() {
-        // two 200 x 100 overlapping by 50 in x, and one inside the first
-        let rects = [Rect::new(0, 0, 200, 100), Rect::new(150, 0, 350, 100), Rect::new(10, 10, 20, 20)];
-        assert_eq!(union_area(&rects), 35_000);
-        assert_eq!(union_area(&[]), 0);
-    }
-
-    #[test]
     fn gap_of_one_net_is_filled_only_below_the_spacing() {
         let k = kit();
         // Metal2 space 0.21: a gap of 0.205 is filled, one of 0.21 is left
@@ -1037,6 +1009,12 @@ mod tests {
         let other = metal(Layer::Metal1, 420, 300, 580, 600, "c");
         let fill = bridges(&[a.clone(), b.clone()], std::slice::from_ref(&other), &k.dims).unwrap();
         assert!(fill.len() == 2 && fill.iter().all(|f| !too_close(&f.1, &other.1, k.dims.m1_space)), "{fill:?}");
+        // either order of the two shapes, and the mirror image with the gap running down, fill alike
+        let swapped = bridges(&[b.clone(), a.clone()], std::slice::from_ref(&other), &k.dims).unwrap();
+        assert_eq!(swapped, fill);
+        let flip = |m: &(Layer, Rect, String)| (m.0, Rect::new(m.1.x0, -m.1.y0, m.1.x1, -m.1.y1), m.2.clone());
+        let down = bridges(&[flip(&a), flip(&b)], &[flip(&other)], &k.dims).unwrap();
+        assert_eq!(down, fill.iter().map(flip).collect::<Vec<_>>());
         // and with no room at all the cell fails, naming the net
         let blocker = metal(Layer::Metal1, 200, 620, 240, 660, "c");
         let err = bridges(&[a, b], &[blocker], &k.dims).unwrap_err();
@@ -1051,6 +1029,13 @@ mod tests {
         widen(&mut routed, &[], 5000, &k.dims).unwrap();
         let area = routed[0].1.width() * routed[0].1.height();
         assert!(area >= k.dims.m1_area && area < k.dims.m1_area + 210 * k.dims.grid, "{:?}", routed[0].1);
+        // one of exactly 0.09 um2 is left alone, one a grid step short grows
+        let mut enough = vec![metal(Layer::Metal1, 1000, 1000, 1300, 1300, "a")];
+        widen(&mut enough, &[], 5000, &k.dims).unwrap();
+        assert_eq!(enough[0].1, Rect::new(1000, 1000, 1300, 1300));
+        let mut short = vec![metal(Layer::Metal1, 1000, 1000, 1300, 1295, "a")];
+        widen(&mut short, &[], 5000, &k.dims).unwrap();
+        assert!(short[0].1.width() * short[0].1.height() >= k.dims.m1_area, "{:?}", short[0].1);
         // an island on a contact stack is left alone
         let mut touching = vec![metal(Layer::Metal1, 1000, 1000, 1260, 1210, "a")];
         let stack = [metal(Layer::Metal1, 1000, 500, 1160, 1000, "a")];

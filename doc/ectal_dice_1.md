@@ -143,4 +143,4 @@ The drawn layout needed four fixes that the inverter had not shown. Where two fi
 
 ## Known weakness
 
-Whether the cell routes depends on which order the two tie-break solves return. With the shared-column solve stopped at 30 deterministic s, it found 7 shared columns, the order solve returned another order at the same width, and the negotiation still had nets clashing after 2000 rounds. We kept the 60 s limit, at which the order routes, and no test yet covers other orders of the same width.
+Whether the cell routes depends on which order the two tie-break solves return. In a probe build of a working copy with SHARE_LIMIT at 30 and the negotiation allowed 2000 rounds, the shared-column solve found 7 shared columns, the order solve returned another order at the same width, and nets still clashed after the last round. We kept SHARE_LIMIT at 60, where the order routes, and no test yet covers other orders of the same width.
