@@ -3,7 +3,7 @@ Design review
 
 Ectal's latches keep their state in DICE and Iso-DICE storage, and the Rust core lays every cell out from its hand-written netlist on our 12-track template. Two reviews of the plan in "Ectal architecture" came before any latch was built. This page is our record of both, with the test or run that covers each finding and where it stands.
 
-So far we build the layout path and three simple cells, ectal_inv_1, ectal_tap and ectal_fill_1. Where a covering test belongs to a part that is not built yet, an ``unbuilt:`` row stands in signoff/pending until that part lands, and the part's description carries the rule given here.
+So far we build the layout path, the DICE latch ectal_dice_1, three simple cells (ectal_inv_1, ectal_tap and ectal_fill_1) and the layout bench. Where a covering test belongs to a part that is not built yet, an ``unbuilt:`` row stands in signoff/pending until that part lands, and the part's description carries the rule given here.
 
 First review
 ------------
@@ -84,28 +84,88 @@ The findings are those of the plan's "Design review" document. We rate a finding
 Second review
 -------------
 
-The second review filed three cases against the latches. We ran the shortest schematic simulation that would show each one (see Schematic runs). The figures below come from the decks named with them.
+The second review filed three cases against the latches, R11 to R13. Our schematic runs confirmed all three (see the cases below), and "Ectal architecture" then changed the Iso-DICE latch, holding q1 with a keeper. Our runs of the changed circuit found R14, and one more reviewer of the changed plan found R15 to R18. The table gives each finding in our words with the test or run that covers it. Severity follows the first review.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 40 10 32
+   :widths: 4 16 26 7 24 23
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - R11
+     - The paper's floating q1 can never meet the hold and critical-charge rows of the Iso-DICE cells.
+     - With GATE stopped low after writing 0, the schematic loses the value after 461 us at tt and 36 us at ss, and 4.2 fC on q1 flips it, against 1 ms and 20 fC.
+     - high
+     - ectal_isodice_1 and both latches of ectal_isodff_1 hold q1 with a C-element keeper from q0 and q2 (mpk1, mpk2, mnk1, mnk2). The floating circuit stays only as a study netlist.
+     - The Iso-DICE schematic testbench before layout, then hold_isodice, qcrit_isodice, hold_isodff and qcrit_isodff after extraction. Not built. Rows ``unbuilt:ectal_isodice_1`` and ``unbuilt:ectal_isodice_q1``.
+   * - R12
+     - Q may move at every opening edge with D unchanged.
+     - When GATE rises with Q = 1, mpck and mnck turn on while the w3 and w4 feedback still holds the inverse of q1, and q1 falls to 0.57 V before CLKd rises.
+     - medium
+     - The keeper holds q1 through the overlap. Every hardened cell has an edge bench that holds Q within 0.12 V of its rail after either clock edge at both stored values.
+     - Spec rows edge_dice, edge_isodice and edge_isodff. The DICE schematic runs of doc/ectal_dice_1.md give 0.12 mV at tt and 0.14 mV at ss. The edge benches are not built, so these rows stand under ``ectal:spec`` in signoff/pending.
+   * - R13
+     - Neighbouring DICE nodes struck together upset the latch as well.
+     - q0 raised at its p-channel drain and q1 lowered at its n-channel drain turn off mn5 and mp3, and q2 and q3 follow. Every neighbour pair upsets at 10 fC for one stored value.
+     - high
+     - All six pairs of q0 to q3 are sensitive pairs in both latches, spaced between every diffusion of one node and every diffusion of the other.
+     - Built for ectal_dice_1. The placer keeps the six pairs apart, the generator checks the drawn distance before routing, and the layout bench (scripts/layout_checks.py) measures spacing_ectal_dice_1_um on the GDS for node_spacing_dice. signoff cannot run that bench yet, so ``make layout-check`` judges the row in its place. The fault ``placer_without_spacing_dice`` plants a placer without the constraint, and the rebuild fails at the generator's check. node_spacing_isodice and node_spacing_isodff wait for their cells.
+   * - R14
+     - With the keeper, cutting mpck's drain from q1 no longer shows in a strike run.
+     - A schematic copy with the cut writes both values in 0.31 ns through the keeper and keeps 24.1 fC on q1 (24.7 fC intact), and w3 and w4 struck together still do not upset it.
+     - medium
+     - None in the design, because we never weaken a design so that a fault gets caught. LVS catches the cut. The strike entry is planted and stays listed with the cut copy's figures.
+     - The two mpck ``[[fault]]`` entries. Not built. Rows ``unbuilt:fault_mpck_cut_lvs`` and ``unbuilt:fault_mpck_cut_strike``.
+   * - R15
+     - The mpck-cut fault may never be planted.
+     - mpk2 and mpck both have q1 as drain, so the placer may give them one junction. A router patch that leaves out mpck's drain then either cuts nothing or cuts the keeper's drain too.
+     - medium
+     - The cut goes into the generator's copy of the netlist, with mpck's drain on a net of its own before placement, while LVS still compares with the clean CDL.
+     - The mpck ``[[fault]]`` entry against lvs. Not built. Row ``unbuilt:fault_mpck_cut_lvs``.
+   * - R16
+     - The mpck strike entry would rerun the whole critical-charge bench for a known result.
+     - Failing spec:qcrit_isodice reruns about 800 runs, against 8 core-minutes for all faults. The flip-flop's strikes in both clock phases also make 36 critical-charge cases, not 24.
+     - medium
+     - The strike entry fails spec:isodice_w3w4, a pair bench of eight runs a corner, and the budget counts 36 cases and the schematic study, about 95 core-minutes.
+     - The time of the faults check, printed by CI. So far the check holds only ``placer_without_spacing_dice``. Row ``unbuilt:budget``.
+   * - R17
+     - The spacing would miss diffusions that act as q0 and q2 while the latch holds.
+     - With CLK low, mn4, mp5, mn7 and mp6 conduct, so f0n and f0p act as q0 and f2n and f2p as q2. In a strip with q0 and q2 2.0 um apart, f0n and f2n stand 1.38 um apart.
+     - high
+     - Each storage node's diffusions include those joined to it through a device that conducts with the clock stopped. cells/CELL.toml lists them under ``joined``, and placement and the layout bench both use the union.
+     - Built for ectal_dice_1. A unit test of the Rust core derives the joined sets again from the netlist and the stopped clock, and a layout bench test measures a fixture whose joined diffusion stands 1.67 um from the other node while the node itself stands 2.01 um away.
+   * - R18
+     - The study would credit parasitics to the keeper, and cannot give POF for the floating circuit.
+     - POF needs w_i from a layout, which the floating circuit lacks, and its schematic figures would stand beside extracted ones.
+     - low
+     - ``make study`` compares the two circuits schematic against schematic, and gives no POF for the floating circuit, saying why.
+     - doc/study.md. Not built. Rows ``unbuilt:study_seu``, ``unbuilt:study_pair`` and ``unbuilt:study_hold``.
+
+Cases R11 to R13 on the schematic
+---------------------------------
+
+We ran the shortest schematic simulation that would show each of the first three cases (see Schematic runs). The figures below come from the decks named with them, at the plain sizes of those runs and before the keeper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 46 36
 
    * - case
      - what the simulation showed
      - held
-     - status
-   * - Case 1. The floating q1 of the Iso-DICE cells can never meet hold_isodice, qcrit_isodice, hold_isodff and qcrit_isodff.
+   * - R11. The floating q1 of the Iso-DICE cells can never meet hold_isodice, qcrit_isodice, hold_isodff and qcrit_isodff.
      - hold_isodice_tt loses a stored 0 after 461 us with q1 at 0.66 V at 1 ms, and keeps a stored 1 with q1 sagging to 0.65 V. hold_isodice_ss loses a stored 0 after 36 us and keeps a stored 1 at 0.72 V. qcrit_isodice_q1_tt upsets Q with 4.2 fC on q1 for a stored 1 and 4.8 fC for a stored 0.
      - Yes, for ectal_isodice_1. We did not simulate the flip-flop, whose latches have the same q1.
-     - Still open, and listed. The cell is not built, and as the plan draws it ectal_isodice_1 and ectal_isodff_1 cannot meet these locked rows, so a release would stay blocked. The choice between the paper's floating q1 and a statically held q1 in both cells has to be made before the Iso-DICE layout is drawn, and either choice changes the plan or the specification. Row ``unbuilt:ectal_isodice_q1``.
-   * - Case 2. Iso-DICE outputs glitch at every opening edge, even when the data has not changed.
+   * - R12. Iso-DICE outputs glitch at every opening edge, even when the data has not changed.
      - opening_isodice_tt with D unchanged pulls q1 down to 0.57 V from a stored 1 and up to 0.61 V from a stored 0 until CLKd and CLKBd move. Q stays at 1.19 V and 0.002 V, so it moves by 12 mV at most. The same runs move q1 by less than 0.06 V at the closing edge.
      - In part. q1 is pulled to mid-rail as the case says, but Q does not glitch at these sizes.
-     - Not built yet, in the Iso-DICE cell. Its schematic bench checks the opening edge with D unchanged beside the closing edge, for both stored values at both corners, and again on the extracted cell. Q must stay within a tenth of VDD of its rail. We keep the single four-inverter chain while this holds, and move mpck and mnck to a non-overlapping pair only if it fails. Row ``unbuilt:ectal_isodice_1``.
-   * - Case 3. The spacing rule omits neighbouring DICE nodes.
+   * - R13. The spacing rule omits neighbouring DICE nodes.
      - pair_dice_tt in the stated state (q0 = q2 = 0, q1 = q3 = 1) upsets on q0 with q1 at 20 fC and at 10 fC, and on q0 with q2 at 20 fC but not at 10 fC. No single 20 fC strike upsets. Over both stored values every neighbour pair upsets at 10 fC for one of them, while q0 q2 and q1 q3 do not upset at 10 fC.
      - Yes.
-     - Not built yet, in ectal_dice_1. Its sensitive pairs are all six pairs of q0 to q3, so the placement keeps sensitive_spacing between every two of them and spacing_ectal_dice_1_um covers all six. A neighbour pair holds opposite values, so one particle upsets it only through the p-channel drain of one node and the n-channel drain of the other, and the constraint may be limited to those diffusions. The Iso-DICE cells get the same two-node run on their storage nodes before their pair lists are fixed. Row ``unbuilt:ectal_dice_1``.
 
 Schematic runs
 --------------

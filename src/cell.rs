@@ -4,7 +4,7 @@ use crate::devices::{self, Devices};
 use crate::dims::Dims;
 use crate::geom::{Rect, Shapes};
 use crate::netlist::{CellFile, Channel, Netlist};
-use crate::place::{self, Placement};
+use crate::place::{self, Nearest, Placement};
 use crate::route::{self, Fixed, Layer, Routed};
 use crate::solver::Solver;
 use crate::template::Template;
@@ -16,6 +16,8 @@ pub struct Built {
     pub netlist: Netlist,
     pub placement: Option<Placement>,
     pub routed: Option<Routed>,
+    /// The closest diffusions of any sensitive pair as drawn
+    pub nearest: Option<Nearest>,
 }
 
 pub fn build(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<Built, String> {
@@ -31,7 +33,7 @@ pub fn build(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims
             if cell.kind == "tap" {
                 tap_fills(&mut shapes, width, template, dims);
             }
-            Ok(Built { name: netlist.name.clone(), width, shapes, netlist, placement: None, routed: None })
+            Ok(Built { name: netlist.name.clone(), width, shapes, netlist, placement: None, routed: None, nearest: None })
         }
         _ => logic(netlist, cell, template, dims, solver),
     }
@@ -54,6 +56,16 @@ pub fn finish(
     let name = netlist.name.clone();
     let width = placement.width;
     let devices = devices::build(&placement, &netlist, template, dims)?;
+    // Check the drawn spacing before routing, so that a placement breaking it fails with its pair named.
+    let nearest = devices.nearest(cell);
+    if let Some(Nearest { nm, pair, nets: (a, b) }) = &nearest {
+        if *nm < template.sensitive_spacing as f64 {
+            let (apart, sites) = (nm / 1000.0, width / template.site_width);
+            return Err(format!(
+                "{name}: at {sites} sites, diffusions {a} and {b} of pair {pair} stand {apart:.4} um apart as drawn, closer than sensitive_spacing"
+            ));
+        }
+    }
     let mut shapes = Shapes::default();
     frame(&mut shapes, width, true, template, dims);
     let fixed = draw_devices(&mut shapes, &devices, width, template)?;
@@ -94,7 +106,7 @@ pub fn finish(
         shapes.add("metal1_pin", rect, net.as_deref());
     }
     shapes.normalise();
-    Ok(Built { name, width, shapes, netlist, placement: Some(placement), routed: Some(routed) })
+    Ok(Built { name, width, shapes, netlist, placement: Some(placement), routed: Some(routed), nearest })
 }
 
 /// Rails, guard rings with their contacts, wells, implants and the boundary.
@@ -248,10 +260,48 @@ pub mod tests {
             ],
             width: 1920,
             solves: Vec::new(),
+            nearest: None,
         };
         let built = finish(netlist, &cell, placement, &k.template, &k.dims, &solver("cross")).unwrap();
         let nets = metal2_nets(&built);
         assert!(nets.iter().any(|n| n == "P" || n == "Q"), "Metal2 carries {nets:?}");
+    }
+
+    #[test]
+    fn drawn_sensitive_pair_closer_than_the_spacing_fails_named() {
+        // Y right of gate A and Z left of gate B, each side 0.405 um from its gate centre, so the gap is the gate distance less 0.81 um
+        let k = kit();
+        let (netlist, cell) = case("two_inverters", "two_inverters_sensitive");
+        let fingers = place::fingers(&netlist, &k.template, &k.dims).unwrap();
+        let column = |gate: &str, net: &str, right: bool| {
+            let mut c = place::Column { gate: gate.into(), n: None, p: None };
+            for (channel, f) in fingers.iter().filter(|f| f.1.gate == gate) {
+                let mut f = f.clone();
+                if (f.right == net) != right {
+                    std::mem::swap(&mut f.left, &mut f.right);
+                }
+                match channel {
+                    Channel::N => c.n = Some(f),
+                    Channel::P => c.p = Some(f),
+                }
+            }
+            c
+        };
+        let placement = |apart: i64| Placement {
+            placed: vec![
+                Placed { column: column("A", "Y", true), x: 600 },
+                Placed { column: column("B", "Z", false), x: 600 + 810 + apart },
+            ],
+            width: 4320,
+            solves: Vec::new(),
+            nearest: None,
+        };
+        let Err(err) = finish(netlist.clone(), &cell, placement(1995), &k.template, &k.dims, &solver("close")) else {
+            panic!("a pair 1.995 um apart passed")
+        };
+        assert!(err.contains("Y and Z of pair Y Z stand 1.9950 um apart"), "{err}");
+        let built = finish(netlist, &cell, placement(2000), &k.template, &k.dims, &solver("apart")).unwrap();
+        assert_eq!(built.nearest.unwrap().nm, 2000.0);
     }
 
     #[test]

@@ -2,8 +2,8 @@
 
 use crate::dims::Dims;
 use crate::geom::Rect;
-use crate::netlist::{Channel, Netlist};
-use crate::place::{finger_span, Placement, CHANNELS};
+use crate::netlist::{CellFile, Channel, Netlist};
+use crate::place::{finger_span, Nearest, Placement, CHANNELS};
 use crate::template::Template;
 use std::collections::BTreeMap;
 
@@ -30,6 +30,27 @@ pub struct Devices {
     pub activ: Vec<(Channel, Rect)>,
     pub gates: Vec<GateLine>,
     pub diffusions: Vec<DiffusionColumn>,
+    /// Activ on either side of each gate, with its net
+    pub sides: Vec<(String, Rect)>,
+}
+
+impl Devices {
+    /// The closest diffusions of any sensitive pair as drawn, joined diffusions included.
+    pub fn nearest(&self, cell: &CellFile) -> Option<Nearest> {
+        let mut best: Option<Nearest> = None;
+        for [a, b] in &cell.sensitive {
+            let (ga, gb) = (cell.group(a), cell.group(b));
+            for (na, ra) in self.sides.iter().filter(|(n, _)| ga.contains(n)) {
+                for (nb, rb) in self.sides.iter().filter(|(n, _)| gb.contains(n)) {
+                    let nm = ra.gap(rb);
+                    if best.as_ref().is_none_or(|n| nm < n.nm) {
+                        best = Some(Nearest { nm, pair: format!("{a} {b}"), nets: (na.clone(), nb.clone()) });
+                    }
+                }
+            }
+        }
+        best
+    }
 }
 
 pub fn build(placement: &Placement, netlist: &Netlist, template: &Template, dims: &Dims) -> Result<Devices, String> {
@@ -70,6 +91,8 @@ pub fn build(placement: &Placement, netlist: &Netlist, template: &Template, dims
                 None => p.x + dims.activ_end(half),
             };
             out.activ.push((channel, Rect::new(x0, span.0, x1, span.1)));
+            out.sides.push((left.to_string(), Rect::new(x0, span.0, p.x - half, span.1)));
+            out.sides.push((right.to_string(), Rect::new(p.x + half, span.0, x1, span.1)));
             if prev.is_none() {
                 raw.push((channel, p.x - dims.contact_offset(half), left.to_string(), false, span));
             }
@@ -187,6 +210,7 @@ mod tests {
             ],
             width: 1920,
             solves: Vec::new(),
+            nearest: None,
         };
         let devices = build(&placement, &netlist, &k.template, &k.dims).unwrap();
         let wide_activ = devices.activ.iter().map(|a| a.1).find(|a| a.x0 < 600).unwrap();
@@ -205,5 +229,30 @@ mod tests {
         let devices = build(&mirrored, &netlist, &k.template, &k.dims).unwrap();
         let wide_activ = devices.activ.iter().map(|a| a.1).find(|a| a.x1 > 1110).unwrap();
         assert_eq!(wide_activ.x0, 1110 - 65 - 230);
+    }
+
+    #[test]
+    fn nearest_sensitive_diffusions_in_both_orders() {
+        // a to b 2.40 um along the row, a to c 1.20 um along and 1.60 um up, f joined to a 1.90 um from b
+        let side = |net: &str, x: i64, y: i64| (net.to_string(), Rect::new(x, y, x + 340, y + 500));
+        let devices = Devices {
+            sides: vec![side("a", 0, 600), side("b", 2740, 600), side("c", 1540, 2700), side("f", 500, 600)],
+            ..Devices::default()
+        };
+        let pair = |a: &str, b: &str| [a.to_string(), b.to_string()];
+        for sensitive in [vec![pair("a", "b"), pair("a", "c")], vec![pair("c", "a"), pair("b", "a")]] {
+            let cell = CellFile { sensitive, ..CellFile::default() };
+            let nearest = devices.nearest(&cell).unwrap();
+            assert_eq!(nearest.nm, 2000.0);
+            assert!(nearest.pair.contains('a') && nearest.pair.contains('c'), "{}", nearest.pair);
+        }
+        let joined = CellFile {
+            sensitive: vec![pair("a", "b")],
+            joined: [("a".to_string(), vec!["f".to_string()])].into(),
+            ..CellFile::default()
+        };
+        let nearest = devices.nearest(&joined).unwrap();
+        assert_eq!((nearest.nm, nearest.nets.clone()), (1900.0, ("f".to_string(), "b".to_string())));
+        assert!(devices.nearest(&CellFile::default()).is_none());
     }
 }

@@ -11,6 +11,7 @@ mod template;
 mod writers;
 
 use netlist::{CellFile, Netlist};
+use place::Nearest;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
@@ -61,6 +62,12 @@ impl Project {
         let solves = built.placement.iter().flat_map(|p| p.solves.iter()).chain(built.routed.iter().flat_map(|r| r.solves.iter()));
         for solve in solves {
             line += &format!("; {solve}");
+        }
+        let model = built.placement.as_ref().and_then(|p| p.nearest.as_ref());
+        for (nearest, how) in [(built.nearest.as_ref(), "as drawn"), (model, "in the placement model")] {
+            if let Some(Nearest { nm, pair, nets: (a, b) }) = nearest {
+                line += &format!("; nearest sensitive diffusions {:.4} um apart {how} ({pair}, {a} and {b})", nm / 1000.0);
+            }
         }
         if let Some(routed) = &built.routed {
             let plural = if routed.rounds == 1 { "" } else { "s" };

@@ -173,20 +173,34 @@ pub struct Placed {
     pub x: i64,
 }
 
+/// The closest diffusions of any sensitive pair as placed, in nm, with the pair and the two nets.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Nearest {
+    pub nm: f64,
+    pub pair: String,
+    pub nets: (String, String),
+}
+
 #[derive(Debug, Clone)]
 pub struct Placement {
     pub placed: Vec<Placed>,
     pub width: i64,
     pub solves: Vec<Solve>,
+    pub nearest: Option<Nearest>,
 }
 
 /// Two finger sides of a sensitive pair and the least distance between their diffusion
-/// centres, in grid units. The centre of a side is x + side k - 2 side k flip.
+/// centres, in grid units. The centre of a side is x + side k - 2 side k flip. Sides whose rows
+/// alone keep them apart are only reported.
 struct Apart {
     label: String,
+    pair: String,
+    nets: (String, String),
     ends: [(usize, i64, i64); 2],
     least: i64,
     across: bool,
+    dy: i64,
+    spaced: bool,
 }
 
 /// Everything the placement models share.
@@ -198,6 +212,8 @@ struct Problem {
     apart: Vec<Apart>,
     /// Gate centre to the centre of a side's diffusion, in grid units
     reach: Vec<i64>,
+    /// Length of a contacted side's diffusion, in nm
+    extent: i64,
     site: i64,
     x_top: i64,
 }
@@ -266,17 +282,19 @@ impl Problem {
                         let (n, p) = if ca == Channel::N { (fa, fb) } else { (fb, fa) };
                         finger_span(template, Channel::P, fingers[p].1.w).0 - finger_span(template, Channel::N, fingers[n].1.w).1
                     };
-                    if dy >= s {
-                        continue;
-                    }
-                    let dx = ((s * s - dy * dy) as f64).sqrt().ceil() as i64;
+                    let dx = if dy >= s { 0 } else { ((s * s - dy * dy) as f64).sqrt().ceil() as i64 };
                     // a reach off the grid costs one more unit at each end
                     let off = (reach[fa] % g != 0) as i64 + (reach[fb] % g != 0) as i64;
+                    let side_net = |f: usize, side: i64| if side < 0 { &fingers[f].1.left } else { &fingers[f].1.right };
                     apart.push(Apart {
                         label: format!("{a}_{b}"),
+                        pair: format!("{a} {b}"),
+                        nets: (side_net(fa, sa).clone(), side_net(fb, sb).clone()),
                         ends: [(fa, sa, reach[fa] / g), (fb, sb, reach[fb] / g)],
                         least: unit(dx + extent) + off,
-                        across: ca != cb,
+                        across: ca != cb && dy < s,
+                        dy,
+                        spaced: dy < s,
                     });
                 }
             }
@@ -287,7 +305,7 @@ impl Problem {
         let room = count as i64 * (widest + unit(s + extent)) + 2 * widest;
         let x_top = (room / site + 1) * site;
         let reach = reach.iter().map(|r| r / g).collect();
-        Ok(Problem { fingers, rows, costs, margins, apart, reach, site, x_top })
+        Ok(Problem { fingers, rows, costs, margins, apart, reach, extent, site, x_top })
     }
 
     /// The model of the rows in `channels`, without an objective.
@@ -366,7 +384,7 @@ impl Problem {
         }
 
         // sensitive pairs, joined diffusions included
-        for apart in &self.apart {
+        for apart in self.apart.iter().filter(|a| a.spaced) {
             let [(fa, sa, ka), (fb, sb, kb)] = apart.ends;
             if !included(fa) || !included(fb) {
                 continue;
@@ -496,7 +514,23 @@ pub fn place(
     solves.push(reply.record(&m.name));
 
     let placed = decode(&reply, &problem.fingers, &v, dims.grid);
-    Ok(Placement { placed, width: least * template.site_width, solves })
+    let nearest = nearest(&problem, &reply, &v, dims.grid);
+    Ok(Placement { placed, width: least * template.site_width, solves, nearest })
+}
+
+/// Each side's diffusion runs for the contacted extent beyond its gate edge, as the model has it.
+fn nearest(problem: &Problem, reply: &Reply, v: &Vars, g: i64) -> Option<Nearest> {
+    let centre = |(f, side, k): (usize, i64, i64)| reply.value(v.xs[f]) + side * k * (1 - 2 * reply.value(v.flips[f]));
+    let mut best: Option<Nearest> = None;
+    for apart in &problem.apart {
+        let [a, b] = apart.ends;
+        let gap = ((centre(a) - centre(b)).abs() * g - problem.extent).max(0);
+        let nm = (gap as f64).hypot(apart.dy as f64);
+        if best.as_ref().is_none_or(|n| nm < n.nm) {
+            best = Some(Nearest { nm, pair: apart.pair.clone(), nets: apart.nets.clone() });
+        }
+    }
+    best
 }
 
 /// Columns in x order, each finger turned as placed.
@@ -649,6 +683,9 @@ mod tests {
                 }
             }
         }
+        let nearest = kept.nearest.unwrap();
+        assert!(nearest.nm >= 2000.0 && nearest.pair == "Y Z", "{nearest:?}");
+        assert!(free.nearest.is_none());
     }
 
     #[test]
@@ -768,9 +805,40 @@ mod tests {
         }
 
         // q0 to q3 and CLK, which ran out of room together in the first probe, route with the rest
+        let bound = with.nearest.clone().expect("a nearest pair in the model");
         let built = crate::cell::finish(netlist, &cell, with, &k.template, &k.dims, &solver("dice_route")).unwrap();
         for net in ["q0", "q1", "q2", "q3", "CLK"] {
             assert!(built.shapes.on("metal1_drw").any(|(_, n)| n.as_deref() == Some(net)), "no Metal1 on {net}");
         }
+
+        // The model takes every side at its contacted length, so its distance bounds the drawn one.
+        let drawn = built.nearest.clone().expect("a nearest pair as drawn");
+        println!("placement model: {:.4} um ({}, {} and {})", bound.nm / 1000.0, bound.pair, bound.nets.0, bound.nets.1);
+        println!("as drawn: {:.4} um ({}, {} and {})", drawn.nm / 1000.0, drawn.pair, drawn.nets.0, drawn.nets.1);
+        assert!(bound.nm <= drawn.nm && drawn.nm >= 2000.0);
+
+        // the layout bench measures the same least distance on the GDS, to the grid
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let folder = root.join("build/test/dice_layout");
+        std::fs::create_dir_all(&folder).unwrap();
+        crate::writers::write_gds(&built, &crate::rules::tests::kit_rules(), &folder.join("ectal_dice_1.gds")).unwrap();
+        let layout = folder.join("{cell}.gds");
+        let run = std::process::Command::new("python3")
+            .current_dir(root)
+            .args(["scripts/layout_checks.py", "--layout", layout.to_str().unwrap(), "ectal_dice_1"])
+            .output()
+            .expect("python3 runs");
+        let out = String::from_utf8_lossy(&run.stdout);
+        assert!(run.status.success(), "{out}{}", String::from_utf8_lossy(&run.stderr));
+        let figure: f64 = out
+            .lines()
+            .find_map(|l| l.strip_prefix("spacing_ectal_dice_1_um = "))
+            .expect("a spacing figure")
+            .parse()
+            .unwrap();
+        println!("layout bench: {figure:.4} um");
+        assert!((figure * 1000.0 - drawn.nm).abs() <= k.dims.grid as f64, "{out}");
+        let note = out.lines().find(|l| l.starts_with("# ectal_dice_1: least")).unwrap_or_default();
+        assert!(note.contains(&format!("pair {}", drawn.pair)), "{note}");
     }
 }

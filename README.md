@@ -7,14 +7,15 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 | command | what it does |
 |---|---|
 | `make` | builds every view of the cells in the Makefile's CELLS, which are those of signoff/ectal.toml, and runs `signoff run signoff/ectal.toml` |
-| `make test` | runs the unit tests |
+| `make test` | runs the unit tests of the Rust core and of the layout bench |
+| `python3 scripts/layout_checks.py` | prints the layout figures of the built cells (node spacing, bent gates, supply links off the rails), which signoff reads as the bench `layout` |
 | `tests/cases/dice_sizing/run.sh` | the schematic runs that chose the widths of ectal_dice_1 (doc/ectal_dice_1.md) |
 
 `make views` copies the LEF files of the last build into lef/, where they are committed.
 
 ## Tools
 
-The build needs Rust (cargo), Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, with the KLayout, Magic, Netgen and ngspice that it calls. The Makefile makes the virtual environment `.venv` with the pinned ortools of `solver/requirements.txt`.
+The build needs Rust (cargo), Python 3 with venv and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, with the KLayout, Magic, Netgen and ngspice that it calls. The Makefile makes the virtual environment `.venv` with the pinned ortools of `solver/requirements.txt`.
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending, which lists what is not met or not built yet.
 
@@ -26,9 +27,12 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | solver/cpsat.py | the shim that solves one CP-SAT model with ortools |
 | template/ectal12t.toml | the template, checked against the kit's rule values at every build |
 | cells/ | CELL.cdl and CELL.toml for every cell |
+| scripts/ | the layout bench, KLayout Python |
 | lef/ | committed LEF views and the site |
 | signoff/ | our sign-off configuration, the locked limits and the pending list |
-| tests/cases/ | our own test inputs |
+| tests/ | tests of the layout bench |
+| tests/cases/ | our own test inputs, with the layout fixtures in tests/cases/layout |
+| tests/faults/ | the patches that signoff plants as faults |
 | doc/ | the design-review record |
 
 Built files go to build/ (GDS in build/gds, LEF in build/lef) and are never committed.

@@ -141,6 +141,20 @@ The shared columns are what let the cell route. A shared column has one gate lin
 
 The drawn layout needed four fixes that the inverter had not shown. Where two fingers of unequal width share a junction, the wider Activ reaches Act.c (0.23 um) past its own gate, and an uncontacted junction between unequal widths stands 0.43 um between gate centres instead of 0.395 um. A net's own shapes that face each other closer than the layer's spacing are joined, and a routed island of Metal1 or Metal2 below the least area (M1.d, M2.d) is lengthened clear of other nets. Metal2 between the pin tracks stops half a Metal2 space short of the cell side, so that mirrored neighbours abut cleanly.
 
+## Node spacing
+
+The layout bench (scripts/layout_checks.py) extracts the GDS with KLayout on the kit's layers, names the nets by our labels and a comparison with cells/ectal_dice_1.cdl, and measures the least distance between the diffusions of every sensitive pair, joined diffusions included. The build reports the same distance twice from the generator's own data, once as the placement model sees it, with every side of a gate at its contacted length, and once as drawn, with each shared junction reaching only to its neighbour's gate.
+
+| source | least distance (um) | pair | diffusions |
+|---|---|---|---|
+| placement model | 2.095 | q0 q3 | f0p and q3 |
+| generator, as drawn | 2.170 | q0 q2 | q0 and q2 |
+| layout bench on the GDS | 2.170 | q0 q2 | q0 and q2 |
+
+The figures come from `ectal build ectal_dice_1` and `python3 scripts/layout_checks.py`, and the DICE unit test checks that the bench and the drawn figure agree within the 5 nm grid. The generator refuses a cell whose drawn figure falls below sensitive_spacing before it routes, naming the pair. The model's figure is lower because f0p lies on an uncontacted junction of 0.265 um between two gates, where the model counts 0.34 um, the length of a contacted side. The bench also counts no bent gate and no supply metal that joins device terminals off the rails.
+
 ## Known weakness
 
-Whether the cell routes depends on which order the two tie-break solves return. In a probe build of a working copy with SHARE_LIMIT at 30 and the negotiation allowed 2000 rounds, the shared-column solve found 7 shared columns, the order solve returned another order at the same width, and nets still clashed after the last round. We kept SHARE_LIMIT at 60, where the order routes, and no test yet covers other orders of the same width.
+Whether the cell routes at its least width depends on which order the two tie-break solves return. In a probe build of a working copy with SHARE_LIMIT at 30 and the negotiation allowed 2000 rounds, the shared-column solve found 7 shared columns, the order solve returned another order at the same width, and nets still clashed after the last round. We kept SHARE_LIMIT at 60, where the order routes, and no test covers other orders of the same width.
+
+Without its sensitive pairs the cell does not route at all. Probe builds of a working copy with the placer-spacing fault applied placed it at 18 sites, and nets still clashed after the last round at 18, 19 and 20 sites, and after 1500 rounds at 18 sites. The denser order leaves too little room between the rows for the gate contacts. A joint routing model of the clashing nets, tried in one of these probes, ended UNKNOWN at a 60 s deterministic limit, and we did not keep it.
