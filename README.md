@@ -6,9 +6,10 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 
 | command | what it does |
 |---|---|
-| `make` | builds every view of the cells in the Makefile's CELLS, which are those of signoff/ectal.toml, and runs `signoff run signoff/ectal.toml` |
+| `make` | builds every view of the cells in the Makefile's CELLS, which are those of signoff/ectal.toml, judges their layout figures (`make layout-check`), and runs `signoff run signoff/ectal.toml` |
+| `make layout-check` | judges the layout figures against the layout rows of the specification, in place of signoff's spec items that it cannot run yet (signoff/pending) |
 | `make test` | runs the unit tests of the Rust core and of the layout bench |
-| `python3 scripts/layout_checks.py` | prints the layout figures of the built cells (node spacing, bent gates, supply links off the rails), which signoff reads as the bench `layout` |
+| `python3 scripts/layout_checks.py` | prints the layout figures of the built cells (node spacing, bent gates, supply links off the rails), the bench `layout` of signoff/ectal.toml |
 | `tests/cases/dice_sizing/run.sh` | the schematic runs that chose the widths of ectal_dice_1 (doc/ectal_dice_1.md) |
 
 `make views` copies the LEF files of the last build into lef/, where they are committed.
