@@ -27,20 +27,29 @@ class LayoutChecks(unittest.TestCase):
     def path(self, name):
         return str(Path(self.folder.name) / name)
 
+    def measured(self, names, description="{cell}.toml"):
+        """Figures of fixtures already written, as a dictionary, and the notes."""
+        figures, notes = layout_checks.measure(
+            names, self.path("{cell}.gds"), self.path("{cell}.cdl"), self.path(description), TEMPLATE, PDK_ROOT)
+        return dict(figures), notes
+
     def measure(self, *names):
         for name in names:
             fixtures.write(name, self.folder.name, self.layers)
-        figures, notes = layout_checks.measure(
-            names, self.path("{cell}.gds"), self.path("{cell}.cdl"), self.path("{cell}.toml"), TEMPLATE, PDK_ROOT)
-        return dict(figures), notes
+        return self.measured(names)
 
     def describe(self, name, text):
         fixtures.write(name, self.folder.name, self.layers)
         Path(self.path(f"{name}.toml")).write_text(text)
 
-    def failure(self, *names):
+    def arguments(self):
+        """Command-line arguments that point the script at the written fixtures."""
+        return ["--layout", self.path("{cell}.gds"), "--schematic", self.path("{cell}.cdl"),
+                "--description", self.path("{cell}.toml"), "--template", TEMPLATE]
+
+    def failure(self, names, description="{cell}.toml"):
         with self.assertRaises(layout_checks.Failure) as caught:
-            self.measure(*names)
+            self.measured(names, description)
         return str(caught.exception)
 
     # spacing just past the limit on each side
@@ -63,21 +72,17 @@ class LayoutChecks(unittest.TestCase):
 
     def test_node_alone_without_its_joined_diffusion(self):
         fixtures.write("joined", self.folder.name, self.layers)
-        alone = self.path("alone.toml")
-        Path(alone).write_text('storage = ["q0", "q1"]\nsensitive = [["q0", "q1"]]\n')
-        figures, _ = layout_checks.measure(
-            ["joined"], self.path("{cell}.gds"), self.path("{cell}.cdl"), alone, TEMPLATE, PDK_ROOT)
-        self.assertAlmostEqual(dict(figures)["spacing_joined_um"], 2.01, places=6)
+        Path(self.path("alone.toml")).write_text('storage = ["q0", "q1"]\nsensitive = [["q0", "q1"]]\n')
+        figures, _ = self.measured(["joined"], "alone.toml")
+        self.assertAlmostEqual(figures["spacing_joined_um"], 2.01, places=6)
 
     # least over unequal pairs, in both orders
     def test_least_of_unequal_pairs_in_both_orders(self):
         for pairs in ('[["a", "b"], ["a", "c"]]', '[["c", "a"], ["b", "a"]]'):
             with self.subTest(pairs=pairs):
                 self.describe("unequal", f'storage = ["a", "b", "c"]\nsensitive = {pairs}\n')
-                figures, notes = layout_checks.measure(
-                    ["unequal"], self.path("{cell}.gds"), self.path("{cell}.cdl"),
-                    self.path("{cell}.toml"), TEMPLATE, PDK_ROOT)
-                self.assertAlmostEqual(dict(figures)["spacing_unequal_um"], 2.0, places=6)
+                figures, notes = self.measured(["unequal"])
+                self.assertAlmostEqual(figures["spacing_unequal_um"], 2.0, places=6)
                 self.assertIn("between", notes[0])
                 self.assertTrue({"a", "c"} <= set(notes[0].split("between")[1].replace("and", "").split()))
 
@@ -111,28 +116,21 @@ class LayoutChecks(unittest.TestCase):
     def test_missing_layout(self):
         fixtures.write("pair_201", self.folder.name, self.layers)
         os.remove(self.path("pair_201.gds"))
-        with self.assertRaises(layout_checks.Failure) as caught:
-            layout_checks.measure(["pair_201"], self.path("{cell}.gds"), self.path("{cell}.cdl"),
-                                  self.path("{cell}.toml"), TEMPLATE, PDK_ROOT)
-        self.assertIn("no layout", str(caught.exception))
-        self.assertIn("pair_201.gds", str(caught.exception))
+        message = self.failure(["pair_201"])
+        self.assertIn("no layout", message)
+        self.assertIn("pair_201.gds", message)
 
     def test_storage_node_without_label(self):
-        self.assertIn("storage node b has no label", self.failure("unlabelled"))
+        fixtures.write("unlabelled", self.folder.name, self.layers)
+        self.assertIn("storage node b has no label", self.failure(["unlabelled"]))
 
     def test_garbled_description(self):
         self.describe("pair_201", 'storage = ["a", "b"\nsensitive = [["a", "b"]]\n')
-        with self.assertRaises(layout_checks.Failure) as caught:
-            layout_checks.measure(["pair_201"], self.path("{cell}.gds"), self.path("{cell}.cdl"),
-                                  self.path("{cell}.toml"), TEMPLATE, PDK_ROOT)
-        self.assertIn("pair_201.toml", str(caught.exception))
+        self.assertIn("pair_201.toml", self.failure(["pair_201"]))
 
     def test_pair_of_unknown_node(self):
         self.describe("pair_201", 'storage = ["a"]\nsensitive = [["a", "b"]]\n')
-        with self.assertRaises(layout_checks.Failure) as caught:
-            layout_checks.measure(["pair_201"], self.path("{cell}.gds"), self.path("{cell}.cdl"),
-                                  self.path("{cell}.toml"), TEMPLATE, PDK_ROOT)
-        self.assertIn("b is not a storage node", str(caught.exception))
+        self.assertIn("b is not a storage node", self.failure(["pair_201"]))
 
     def test_missing_kit_layers(self):
         with self.assertRaises(layout_checks.Failure) as caught:
@@ -159,9 +157,10 @@ class LayoutChecks(unittest.TestCase):
         self.assertEqual(verdicts, [("OPEN", "later: absent is not built"), ("FAIL", "lost: no figure spacing_pair_201_um"),
                                     ("FAIL", "unknown: no figure bent_wells")])
 
-    def test_judge_refuses_garbled_or_empty_limits(self):
+    def test_judge_refuses_garbled_missing_or_empty_limits(self):
         Path(self.path("garbled.toml")).write_text("[[spec]\nname = 1\n")
-        for path in (self.path("garbled.toml"), self.limits([("other", "seu.qcrit_min_fC", "min = 20")])):
+        for path in (self.path("garbled.toml"), self.path("absent.toml"),
+                     self.limits([("other", "seu.qcrit_min_fC", "min = 20")])):
             with self.assertRaises(layout_checks.Failure) as caught:
                 layout_checks.judge([], path, [])
             self.assertIn(Path(path).name, str(caught.exception))
@@ -170,8 +169,7 @@ class LayoutChecks(unittest.TestCase):
         for name in ("pair_201", "across"):
             fixtures.write(name, self.folder.name, self.layers)
         os.remove(self.path("across.gds"))
-        arguments = ["--layout", self.path("{cell}.gds"), "--schematic", self.path("{cell}.cdl"),
-                     "--description", self.path("{cell}.toml"), "--template", TEMPLATE]
+        arguments = self.arguments()
         out, err = io.StringIO(), io.StringIO()
         with redirect_stdout(out), redirect_stderr(err):
             self.assertEqual(layout_checks.main(arguments + ["pair_201"]), 0)
@@ -182,8 +180,7 @@ class LayoutChecks(unittest.TestCase):
     def test_command_fails_on_a_row_it_judges_unmet(self):
         fixtures.write("pair_199", self.folder.name, self.layers)
         limits = self.limits([("at_199", "layout.spacing_pair_199_um", "min = 2.0")])
-        arguments = ["--layout", self.path("{cell}.gds"), "--schematic", self.path("{cell}.cdl"),
-                     "--description", self.path("{cell}.toml"), "--template", TEMPLATE, "--limits", limits, "pair_199"]
+        arguments = self.arguments() + ["--limits", limits, "pair_199"]
         out = io.StringIO()
         with redirect_stdout(out):
             self.assertEqual(layout_checks.main(arguments), 1)

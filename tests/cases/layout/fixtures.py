@@ -67,15 +67,21 @@ class Drawing:
         self.layout.write(str(Path(folder) / f"{self.cell.name}.gds"))
 
 
+def device(node, channel="n"):
+    """A 0.5 um device whose drain is `node`, with a gate and source of its own."""
+    bulk = "VSS" if channel == "n" else "VDD"
+    return f"m{node} {node} g{node} s{node} {bulk} sg13_lv_{channel}mos w=0.5u l=0.13u\n"
+
+
+A_AND_B = 'storage = ["a", "b"]\nsensitive = [["a", "b"]]\n'
+
+
 def pair(layers, name, apart, labelled=("a", "b")):
     """a and b on facing sides of two n-channel devices, `apart` um between their Activ."""
     d = Drawing(name, 4.32, layers)
     d.transistor(0.30, right="a" if "a" in labelled else "")
     d.transistor(1.11 + apart, left="b" if "b" in labelled else "")
-    return d, """
-ma a ga sa VSS sg13_lv_nmos w=0.5u l=0.13u
-mb b gb sb VSS sg13_lv_nmos w=0.5u l=0.13u
-""", 'storage = ["a", "b"]\nsensitive = [["a", "b"]]\n'
+    return d, device("a") + device("b"), A_AND_B
 
 
 def across(layers):
@@ -83,10 +89,7 @@ def across(layers):
     d = Drawing("across", 2.40, layers)
     d.transistor(0.30, right="a")
     d.transistor(0.60, bottom=P_BOTTOM, left="b")
-    return d, """
-ma a ga sa VSS sg13_lv_nmos w=0.5u l=0.13u
-mb b gb sb VDD sg13_lv_pmos w=0.5u l=0.13u
-""", 'storage = ["a", "b"]\nsensitive = [["a", "b"]]\n'
+    return d, device("a") + device("b", "p"), A_AND_B
 
 
 def unequal(layers):
@@ -95,11 +98,7 @@ def unequal(layers):
     d.transistor(0.30, right="a")
     d.transistor(3.51, left="b")
     d.transistor(2.31, bottom=2.70, left="c")
-    return d, """
-ma a ga sa VSS sg13_lv_nmos w=0.5u l=0.13u
-mb b gb sb VSS sg13_lv_nmos w=0.5u l=0.13u
-mc c gc sc VDD sg13_lv_pmos w=0.5u l=0.13u
-""", 'storage = ["a", "b", "c"]\nsensitive = [["a", "b"], ["a", "c"]]\n'
+    return d, device("a") + device("b") + device("c", "p"), 'storage = ["a", "b", "c"]\nsensitive = [["a", "b"], ["a", "c"]]\n'
 
 
 def joined(layers):
