@@ -1,12 +1,13 @@
-# Ectal build: layouts, views and sign-off
+# Ectal build: layouts, views, our own checks and sign-off
 PYTHON := .venv/bin/python
 ECTAL := target/release/ectal
 # Cells in the sign-off configuration
 CELLS := ectal_dice_1 ectal_fill_1 ectal_inv_1 ectal_tap
+GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts layout-check signoff test views clean
+.PHONY: all layouts place layout-check report-check lef-check checks signoff test views clean
 
-all: layouts layout-check signoff
+all: signoff
 
 $(PYTHON): solver/requirements.txt
 	/usr/bin/python3 -m venv .venv
@@ -16,15 +17,32 @@ $(PYTHON): solver/requirements.txt
 $(ECTAL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	cargo build --release --locked
 
-layouts: $(ECTAL) $(PYTHON)
+build/lef/ectal_site.lef: $(ECTAL) template/ectal12t.toml
 	$(ECTAL) template
-	$(ECTAL) build $(CELLS)
+
+# One job a cell, so that make -j builds the cells side by side with one solver worker each
+build/gds/%.gds: cells/%.cdl cells/%.toml template/ectal12t.toml $(ECTAL) $(PYTHON)
+	$(ECTAL) build $*
+
+layouts: $(GDS) build/lef/ectal_site.lef
+
+# Placement alone, whose report the drawn-spacing check of the placer faults reads
+place: $(ECTAL) $(PYTHON)
+	$(ECTAL) place $(CELLS)
 
 # Stands in for signoff's spec items of the layout bench, which it cannot run yet (signoff/pending)
 layout-check: layouts
 	python3 scripts/layout_checks.py --limits signoff/ectal.limits.toml
 
-signoff: layouts
+report-check: layouts
+	python3 scripts/report_check.py --expect tests/cases/reports.toml $(CELLS)
+
+lef-check: layouts
+	python3 scripts/lef_check.py build/lef/ectal_site.lef $(CELLS:%=build/lef/%.lef)
+
+checks: layout-check report-check lef-check
+
+signoff: checks
 	signoff run signoff/ectal.toml
 
 test: $(PYTHON)

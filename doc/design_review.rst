@@ -1,7 +1,7 @@
 Design review
 =============
 
-Ectal's latches keep their state in DICE and Iso-DICE storage, and the Rust core lays every cell out from its hand-written netlist on our 12-track template. Two reviews of the plan in "Ectal architecture" came before any latch was built. This page is our record of both, with the test or run that covers each finding and where it stands.
+Ectal's latches keep their state in DICE and Iso-DICE storage, and the Rust core lays every cell out from its hand-written netlist on our 12-track template. Two reviews of the plan in "Ectal architecture" came before any latch was built, and a third after the DICE latch. This page is our record of them, with the test or run that covers each finding and where it stands.
 
 So far we build the layout path, the DICE latch ectal_dice_1, three simple cells (ectal_inv_1, ectal_tap and ectal_fill_1) and the layout bench. Where a covering test belongs to a part that is not built yet, an ``unbuilt:`` row stands in signoff/pending until that part lands, and the part's description carries the rule given here.
 
@@ -177,3 +177,37 @@ The netlists follow the device tables of "Ectal architecture", The DICE latch an
 Strikes follow "Ectal architecture", Hardening study. Each is a double-exponential current between the node and VSS with tau_a 50 ps and tau_b 15 ps, signed to drive the node away from its stored value. A run writes the opposite value first and then the value under test, GATE falls at 2.5 ns and the strike starts 1 ns later. Q on the wrong side of VDD/2 at any time in the 3 ns after the strike starts is an upset. The strike sources name the node inside the cell instance (x1.q1), which ngspice 45 accepts on the schematic. The q1 search bisects 0 to 40 fC in eight steps, so its result is within 0.16 fC.
 
 The hold runs keep GATE low and D at the stored value for 1 ms with a 1 us step. They use gear integration, because the trapezoidal rule stops with a time step too small once a stored 0 drifts past the buffer threshold. One comparison with a 0.1 us step put the tt loss of a stored 0 within 1% of the 1 us figure.
+
+Third review
+------------
+
+The DICE landed, and a probe of the generator on a 42-device Iso-DICE netlist did not route. "Ectal architecture" then changed the placement tie-breaks, added order retries, built each cell once in CI and set a layout budget, and one more reviewer read the changed plan. The table gives the findings that the repair of the build answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 26 7 24 23
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - R21
+     - The faults line of the budget left out the Iso-DICE builds and the searches on the input junctions.
+     - Two placer entries that each placed a clean and a faulted copy, three Iso-DICE builds and about 860 junction runs come to about 143 core-minutes against the 105 planned.
+     - medium
+     - Each placer entry places its cell once, in the faulted copy, and its command runs the drawn-spacing check on that placement's report. The clean copy's command reads the main build's report, so it places nothing. Each cell is built once in a CI run, in a make job of its own, and unit tests place and route small fixtures only.
+     - The faults check time and the step times that .ci/run prints. The entry ``placer_without_spacing_dice`` builds with ``make place`` and judges with ``scripts/report_check.py --spacing``. Row ``unbuilt:budget`` stays until the Iso-DICE builds and the junction runs exist to be timed.
+   * - R22
+     - The placer faults could not fail the spacing row that the faults table named.
+     - signoff cannot run the layout bench, so spec:node_spacing_dice is void, and the DICE without its pairs does not route, so no GDS exists to measure. A command that read build/gds would read the clean cell copied into the faulted copy and pass.
+     - high
+     - The entries fail the generator's drawn-spacing check on the placement report of the faulted copy, which names the pair. ``make`` checks that the drawn figure agrees with the layout bench to the grid on every built cell, and the bench itself fails on its fixture at 1.99 um.
+     - The placer ``[[fault]]`` entry of the DICE in signoff's faults check, the report check in ``make``, and the tests of scripts/report_check.py (a placement report 0.68 um apart fails and one at 2.00 um passes). The Iso-DICE entry waits for its cell, row ``unbuilt:fault_placer_spacing``.
+   * - R23
+     - The stand-in checks might not run in CI.
+     - A ``make`` that only built the views and ran signoff would end OPEN with exit 0 while voiding the layout rows, so a cell with q0 and q1 1.9 um apart would pass. A report check inside ``make test`` finds no report on a clean clone.
+     - high
+     - ``make`` runs ``make layout-check``, the report check and ``make lef-check`` after the layouts and before ``signoff run``. Each cell's report carries the digest of its GDS, and a missing, foreign or stale report fails.
+     - The Makefile's ``signoff`` target, which needs all three checks, and tests/test_report_check.py (a missing report, a report of another cell, a digest of another GDS, a placement report given as a whole build, each width solve not OPTIMAL, the bench 0.1 nm past the grid on either side, and one site off the expected width on either side).

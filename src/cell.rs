@@ -18,6 +18,8 @@ pub struct Built {
     pub routed: Option<Routed>,
     /// The closest diffusions of any sensitive pair as drawn
     pub nearest: Option<Nearest>,
+    /// Placement orders tried until one routed
+    pub orders: usize,
 }
 
 pub fn build(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<Built, String> {
@@ -33,7 +35,7 @@ pub fn build(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims
             if cell.kind == "tap" {
                 tap_fills(&mut shapes, width, template, dims);
             }
-            Ok(Built { name: netlist.name.clone(), width, shapes, netlist, placement: None, routed: None, nearest: None })
+            Ok(Built { name: netlist.name.clone(), width, shapes, netlist, placement: None, routed: None, nearest: None, orders: 0 })
         }
         _ => logic(netlist, cell, template, dims, solver),
     }
@@ -42,6 +44,15 @@ pub fn build(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims
 fn logic(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<Built, String> {
     let placement = place::place(&netlist.name, &netlist, cell, template, dims, solver)?;
     finish(netlist, cell, placement, template, dims, solver)
+}
+
+/// Placement and devices without routing or shapes, for the drawn-spacing check of a placement.
+pub fn place_only(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<Built, String> {
+    cell.check_against(&netlist)?;
+    let placement = place::place(&netlist.name, &netlist, cell, template, dims, solver)?;
+    let nearest = devices::build(&placement, &netlist, template, dims)?.nearest(cell);
+    let (name, width) = (netlist.name.clone(), placement.width);
+    Ok(Built { name, width, shapes: Shapes::default(), netlist, placement: Some(placement), routed: None, nearest, orders: 1 })
 }
 
 /// Devices, routing and labels of a placed cell.
@@ -106,7 +117,7 @@ pub fn finish(
         shapes.add("metal1_pin", rect, net.as_deref());
     }
     shapes.normalise();
-    Ok(Built { name, width, shapes, netlist, placement: Some(placement), routed: Some(routed), nearest })
+    Ok(Built { name, width, shapes, netlist, placement: Some(placement), routed: Some(routed), nearest, orders: 1 })
 }
 
 /// Rails, guard rings with their contacts, wells, implants and the boundary.
@@ -259,6 +270,7 @@ pub mod tests {
                 Placed { column: column("H"), x: 1020 },
             ],
             width: 1920,
+            width_without_pairs: 1920,
             solves: Vec::new(),
             nearest: None,
         };
@@ -293,6 +305,7 @@ pub mod tests {
                 Placed { column: column("B", "Z", false), x: 600 + 810 + apart },
             ],
             width: 4320,
+            width_without_pairs: 4320,
             solves: Vec::new(),
             nearest: None,
         };
@@ -314,5 +327,8 @@ pub mod tests {
         for pin in ["A", "B", "Y", "VDD", "VSS"] {
             assert!(labels.contains(&pin), "no label {pin}");
         }
+        let lef = crate::writers::lef_text(&built, &k.template).unwrap();
+        assert!(lef.lines().any(|l| l == "MACRO nand2"), "{lef}");
+        assert!(!lef.contains("MACRO nand2 ;"), "{lef}");
     }
 }

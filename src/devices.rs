@@ -209,6 +209,7 @@ mod tests {
                 Placed { column: Column { gate: "B".into(), n: Some(narrow), p: None }, x: 1110 },
             ],
             width: 1920,
+            width_without_pairs: 1920,
             solves: Vec::new(),
             nearest: None,
         };

@@ -4,6 +4,7 @@ mod dims;
 mod geom;
 mod netlist;
 mod place;
+mod report;
 mod route;
 mod rules;
 mod solver;
@@ -15,7 +16,7 @@ use place::Nearest;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: ectal build [CELL ...] | ectal template";
+const USAGE: &str = "usage: ectal build [CELL ...] | ectal place CELL ... | ectal template";
 
 struct Project {
     root: PathBuf,
@@ -45,37 +46,66 @@ impl Project {
         Ok(names)
     }
 
-    fn build(&self, name: &str) -> Result<(), String> {
+    fn inputs(&self, name: &str) -> Result<(Netlist, CellFile, solver::Solver), String> {
         let netlist = Netlist::load(&self.root.join(format!("cells/{name}.cdl")))?;
         if netlist.name != name {
             return Err(format!("cells/{name}.cdl holds subcircuit {}", netlist.name));
         }
         let description = CellFile::load(&self.root.join(format!("cells/{name}.toml")))?;
         let solver = solver::Solver::for_project(&self.root, &self.root.join("build/solve"));
+        Ok((netlist, description, solver))
+    }
+
+    fn build(&self, name: &str) -> Result<(), String> {
+        let (netlist, description, solver) = self.inputs(name)?;
         let built = cell::build(netlist, &description, &self.template, &self.dims, &solver)?;
-        writers::write_gds(&built, &self.rules, &self.root.join(format!("build/gds/{name}.gds")))?;
+        let gds = format!("build/gds/{name}.gds");
+        writers::write_gds(&built, &self.rules, &self.root.join(&gds))?;
         let lef = writers::lef_text(&built, &self.template)?;
         write(&self.root.join(format!("build/lef/{name}.lef")), &lef)?;
-        let sites = built.width / self.template.site_width;
-        let plural = if sites == 1 { "" } else { "s" };
-        let mut line = format!("{name}: {sites} site{plural} ({} um)", template::um(built.width));
-        let solves = built.placement.iter().flat_map(|p| p.solves.iter()).chain(built.routed.iter().flat_map(|r| r.solves.iter()));
-        for solve in solves {
-            line += &format!("; {solve}");
-        }
-        let model = built.placement.as_ref().and_then(|p| p.nearest.as_ref());
-        for (nearest, how) in [(built.nearest.as_ref(), "as drawn"), (model, "in the placement model")] {
-            if let Some(Nearest { nm, pair, nets: (a, b) }) = nearest {
-                line += &format!("; nearest sensitive diffusions {:.4} um apart {how} ({pair}, {a} and {b})", nm / 1000.0);
-            }
-        }
-        if let Some(routed) = &built.routed {
-            let plural = if routed.rounds == 1 { "" } else { "s" };
-            line += &format!("; routing settled after {} round{plural} of negotiation", routed.rounds);
-        }
-        println!("{line}");
+        let digest = report::digest(&self.root.join(&gds))?;
+        self.finish(&built, Some((&gds, &digest)))
+    }
+
+    /// Placement alone, whose report the drawn-spacing check reads
+    fn place(&self, name: &str) -> Result<(), String> {
+        let (netlist, description, solver) = self.inputs(name)?;
+        let built = cell::place_only(netlist, &description, &self.template, &self.dims, &solver)?;
+        self.finish(&built, None)
+    }
+
+    fn finish(&self, built: &cell::Built, gds: Option<(&str, &str)>) -> Result<(), String> {
+        let report = report::report(built, self.template.site_width, self.dims.grid, gds);
+        let text = serde_json::to_string_pretty(&report).map_err(|e| e.to_string())?;
+        write(&self.root.join(format!("build/report/{}.json", built.name)), &format!("{text}\n"))?;
+        println!("{}", line(built, self.template.site_width));
         Ok(())
     }
+}
+
+/// The build line: width, every solve, the nearest sensitive diffusions and the routing rounds.
+fn line(built: &cell::Built, site: i64) -> String {
+    let sites = built.width / site;
+    let plural = if sites == 1 { "" } else { "s" };
+    let mut line = format!("{}: {sites} site{plural} ({} um)", built.name, template::um(built.width));
+    if let Some(p) = &built.placement {
+        line += &format!(", {} without the sensitive pairs", p.width_without_pairs / site);
+    }
+    let solves = built.placement.iter().flat_map(|p| p.solves.iter()).chain(built.routed.iter().flat_map(|r| r.solves.iter()));
+    for solve in solves {
+        line += &format!("; {solve}");
+    }
+    let model = built.placement.as_ref().and_then(|p| p.nearest.as_ref());
+    for (nearest, how) in [(built.nearest.as_ref(), "as drawn"), (model, "in the placement model")] {
+        if let Some(Nearest { nm, pair, nets: (a, b) }) = nearest {
+            line += &format!("; nearest sensitive diffusions {:.4} um apart {how} ({pair}, {a} and {b})", nm / 1000.0);
+        }
+    }
+    if let Some(routed) = &built.routed {
+        let plural = if routed.rounds == 1 { "" } else { "s" };
+        line += &format!("; routing settled after {} round{plural} of negotiation", routed.rounds);
+    }
+    line
 }
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
@@ -91,6 +121,7 @@ fn run(args: &[String]) -> Result<(), String> {
     match args.first().map(String::as_str) {
         Some("template") => {
             let t = &project.template;
+            write(&root.join("build/lef/ectal_site.lef"), &writers::site_lef_text(t))?;
             println!(
                 "template {}: height {} um, n-channel region {}..{} um, p-channel region {}..{} um, rules clean",
                 t.site,
@@ -102,12 +133,15 @@ fn run(args: &[String]) -> Result<(), String> {
             );
             Ok(())
         }
-        Some("build") => {
-            write(&root.join("build/lef/ectal_site.lef"), &writers::site_lef_text(&project.template))?;
-            let names = if args.len() > 1 { args[1..].to_vec() } else { project.cells()? };
+        Some(command @ ("build" | "place")) => {
+            let names = if args.len() > 1 { args[1..].to_vec() } else if command == "build" { project.cells()? } else { Vec::new() };
+            if names.is_empty() {
+                return Err(USAGE.to_string());
+            }
             let mut failed = Vec::new();
             for name in &names {
-                if let Err(e) = project.build(name) {
+                let done = if command == "build" { project.build(name) } else { project.place(name) };
+                if let Err(e) = done {
                     eprintln!("{name}: FAILED: {e}");
                     failed.push(name.clone());
                 }

@@ -185,6 +185,8 @@ pub struct Nearest {
 pub struct Placement {
     pub placed: Vec<Placed>,
     pub width: i64,
+    /// The least width without the sensitive pairs, which is what the spacing costs
+    pub width_without_pairs: i64,
     pub solves: Vec<Solve>,
     pub nearest: Option<Nearest>,
 }
@@ -423,7 +425,7 @@ struct Least {
 }
 
 /// Least width first. Where no sensitive pair reaches across, the rows are proven one at a time.
-fn least_width(name: &str, problem: &Problem, solver: &Solver) -> Result<Least, String> {
+fn least_width(name: &str, problem: &Problem, solver: &Solver, role: &'static str) -> Result<Least, String> {
     let mut least = Least { sites: 1, found: BTreeMap::new(), solves: Vec::new() };
     let joint = problem.apart.iter().any(|a| a.across);
     let groups: Vec<(&str, Vec<Channel>)> =
@@ -433,7 +435,7 @@ fn least_width(name: &str, problem: &Problem, solver: &Solver) -> Result<Least, 
         m.minimise(&[(v.sites, 1)]);
         let reply = solver.solve(&m, WIDTH_LIMIT, &["OPTIMAL"])?;
         least.sites = least.sites.max(reply.value(v.sites));
-        least.solves.push(reply.record(&m.name));
+        least.solves.push(reply.record(&m.name, role));
         for f in problem.rows.iter().zip(CHANNELS).filter(|(_, c)| channels.contains(c)).flat_map(|(r, _)| r.iter()) {
             least.found.insert(*f, (reply.value(v.xs[*f]), reply.value(v.flips[*f]) != 0));
         }
@@ -453,7 +455,14 @@ pub fn place(
     if problem.fingers.is_empty() {
         return Err(format!("{name}: no devices to place"));
     }
-    let Least { sites: least, found, mut solves } = least_width(name, &problem, solver)?;
+    let Least { sites: least, found, mut solves } = least_width(name, &problem, solver, "width")?;
+    let mut without = least;
+    if problem.apart.iter().any(|a| a.spaced) {
+        let free = CellFile { sensitive: Vec::new(), ..cell.clone() };
+        let free = least_width(&format!("{name}.free"), &Problem::new(netlist, &free, template, dims)?, solver, "width without pairs")?;
+        without = free.sites;
+        solves.extend(free.solves);
+    }
 
     // Then, at that width, the most columns shared by an n-channel and a p-channel finger, and
     // with those kept, the least span of the nets. Neither tie-break proves OPTIMAL within
@@ -481,7 +490,7 @@ pub fn place(
         m.hint(together, 0);
     }
     let shares = solver.solve(&m, SHARE_LIMIT, &["OPTIMAL", "FEASIBLE"])?;
-    solves.push(shares.record(&m.name));
+    solves.push(shares.record(&m.name, "share"));
     let shared: i64 = v.pairs.iter().map(|&(_, _, together)| shares.value(together)).sum();
 
     let (mut m, v) = problem.model(&format!("{name}.order"), &CHANNELS);
@@ -511,11 +520,12 @@ pub fn place(
     }
     m.minimise(&objective);
     let reply = solver.solve(&m, ORDER_LIMIT, &["OPTIMAL", "FEASIBLE"])?;
-    solves.push(reply.record(&m.name));
+    solves.push(reply.record(&m.name, "order"));
 
     let placed = decode(&reply, &problem.fingers, &v, dims.grid);
     let nearest = nearest(&problem, &reply, &v, dims.grid);
-    Ok(Placement { placed, width: least * template.site_width, solves, nearest })
+    let site = template.site_width;
+    Ok(Placement { placed, width: least * site, width_without_pairs: without * site, solves, nearest })
 }
 
 /// Each side's diffusion runs for the contacted extent beyond its gate edge, as the model has it.
@@ -576,7 +586,6 @@ mod tests {
     use super::*;
     use crate::cell::tests::{case, kit};
     use crate::solver::tests::solver;
-    use std::path::Path;
 
     fn placed(name: &str, description: &str) -> Result<Placement, String> {
         let k = kit();
@@ -674,6 +683,7 @@ mod tests {
         let kept = placed("two_inverters", "two_inverters_sensitive").unwrap();
         assert_eq!(free.width / 480, 4);
         assert!(kept.width / 480 > free.width / 480, "{} sites with the pair, {} without", kept.width / 480, free.width / 480);
+        assert_eq!((kept.width_without_pairs, free.width_without_pairs), (free.width, free.width));
         // the outputs' diffusions stand at least 2.0 um apart in each row
         let reach = kit().dims.activ_end(0);
         for channel in CHANNELS {
@@ -750,95 +760,12 @@ mod tests {
         // 1.02 um for 0.395 um: 6.385 um, 14 sites.
         let p = placed("two_chains", "two_chains_sensitive").unwrap();
         assert_eq!(status(&p)[..2], ["OPTIMAL", "OPTIMAL"]);
-        assert_eq!(p.width, 14 * 480);
+        assert_eq!((p.width, p.width_without_pairs), (14 * 480, 13 * 480));
         let reach = kit().dims.activ_end(0);
         for a in diffusions(&p, Channel::N, "a1", reach) {
             for b in diffusions(&p, Channel::N, "b1", reach) {
                 assert!(gap(a, b) >= 2000, "a1 at {a:?}, b1 at {b:?}");
             }
         }
-    }
-
-    /// The least width alone, with its solves, for a look at what the pairs cost.
-    fn width_only(name: &str, netlist: &Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<(i64, Vec<Solve>), String> {
-        let problem = Problem::new(netlist, cell, template, dims)?;
-        let least = least_width(name, &problem, solver)?;
-        Ok((least.sites * template.site_width, least.solves))
-    }
-
-    fn dice() -> (Netlist, CellFile) {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
-        let netlist = Netlist::load(&root.join("ectal_dice_1.cdl")).unwrap();
-        let cell = CellFile::load(&root.join("ectal_dice_1.toml")).unwrap();
-        (netlist, cell)
-    }
-
-    #[test]
-    fn dice_least_width_with_and_without_pairs() {
-        let k = kit();
-        let (netlist, cell) = dice();
-        let free = CellFile { sensitive: Vec::new(), ..cell.clone() };
-        let with = place("dice_pairs", &netlist, &cell, &k.template, &k.dims, &solver("dice_pairs")).unwrap();
-        let (without, free_solves) = width_only("dice_free", &netlist, &free, &k.template, &k.dims, &solver("dice_free")).unwrap();
-        for s in &with.solves {
-            println!("{} sites with the pairs: {s}", with.width / 480);
-        }
-        for s in &free_solves {
-            println!("{} sites without: {s}", without / 480);
-        }
-        assert_eq!(status(&with)[..2], ["OPTIMAL", "OPTIMAL"]);
-        assert!(free_solves.iter().all(|s| s.status == "OPTIMAL"));
-        assert_eq!((with.width / 480, without / 480), (19, 18));
-        let reach = k.dims.activ_end(0);
-        for [a, b] in &cell.sensitive {
-            for channel in CHANNELS {
-                for na in cell.group(a) {
-                    for nb in cell.group(b) {
-                        for da in diffusions(&with, channel, &na, reach) {
-                            for db in diffusions(&with, channel, &nb, reach) {
-                                assert!(gap(da, db) >= 2000, "{na} at {da:?} and {nb} at {db:?}");
-                            }
-                        }
-                    }
-                }
-            }
-        }
-
-        // q0 to q3 and CLK, which ran out of room together in the first probe, route with the rest
-        let bound = with.nearest.clone().expect("a nearest pair in the model");
-        let built = crate::cell::finish(netlist, &cell, with, &k.template, &k.dims, &solver("dice_route")).unwrap();
-        for net in ["q0", "q1", "q2", "q3", "CLK"] {
-            assert!(built.shapes.on("metal1_drw").any(|(_, n)| n.as_deref() == Some(net)), "no Metal1 on {net}");
-        }
-
-        // The model takes every side at its contacted length, so its distance bounds the drawn one.
-        let drawn = built.nearest.clone().expect("a nearest pair as drawn");
-        println!("placement model: {:.4} um ({}, {} and {})", bound.nm / 1000.0, bound.pair, bound.nets.0, bound.nets.1);
-        println!("as drawn: {:.4} um ({}, {} and {})", drawn.nm / 1000.0, drawn.pair, drawn.nets.0, drawn.nets.1);
-        assert!(bound.nm <= drawn.nm && drawn.nm >= 2000.0);
-
-        // the layout bench measures the same least distance on the GDS, to the grid
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let folder = root.join("build/test/dice_layout");
-        std::fs::create_dir_all(&folder).unwrap();
-        crate::writers::write_gds(&built, &crate::rules::tests::kit_rules(), &folder.join("ectal_dice_1.gds")).unwrap();
-        let layout = folder.join("{cell}.gds");
-        let run = std::process::Command::new("python3")
-            .current_dir(root)
-            .args(["scripts/layout_checks.py", "--layout", layout.to_str().unwrap(), "ectal_dice_1"])
-            .output()
-            .expect("python3 runs");
-        let out = String::from_utf8_lossy(&run.stdout);
-        assert!(run.status.success(), "{out}{}", String::from_utf8_lossy(&run.stderr));
-        let figure: f64 = out
-            .lines()
-            .find_map(|l| l.strip_prefix("spacing_ectal_dice_1_um = "))
-            .expect("a spacing figure")
-            .parse()
-            .unwrap();
-        println!("layout bench: {figure:.4} um");
-        assert!((figure * 1000.0 - drawn.nm).abs() <= k.dims.grid as f64, "{out}");
-        let note = out.lines().find(|l| l.starts_with("# ectal_dice_1: least")).unwrap_or_default();
-        assert!(note.contains(&format!("pair {}", drawn.pair)), "{note}");
     }
 }

@@ -243,7 +243,7 @@ pub fn route(
         }
         hint_tree(&mut m, &var, &edges, &trees[n], Node::Terminal(mine[0]), &demands);
         let reply = solver.solve(&m, ROUTE_LIMIT, &["OPTIMAL", "FEASIBLE"])?;
-        solves.push(reply.record(&m.name));
+        solves.push(reply.record(&m.name, "route"));
         trees[n] = var.iter().filter(|(_, &v)| reply.value(v) != 0).map(|(&e, _)| e).collect();
         taken.extend(trees[n].iter().map(|&e| (e, net.clone())));
     }

@@ -118,6 +118,8 @@ pub struct Reply {
 #[derive(Debug, Clone)]
 pub struct Solve {
     pub model: String,
+    /// What the solve decides: width, width without pairs, share, order or route
+    pub role: &'static str,
     pub status: String,
     pub variables: usize,
     pub constraints: usize,
@@ -135,9 +137,10 @@ impl std::fmt::Display for Solve {
 }
 
 impl Reply {
-    pub fn record(&self, model: &str) -> Solve {
+    pub fn record(&self, model: &str, role: &'static str) -> Solve {
         Solve {
             model: model.to_string(),
+            role,
             status: self.status.clone(),
             variables: self.variables,
             constraints: self.constraints,

@@ -6,9 +6,12 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 
 | command | what it does |
 |---|---|
-| `make` | builds every view of the cells in the Makefile's CELLS, which are those of signoff/ectal.toml, judges their layout figures (`make layout-check`), and runs `signoff run signoff/ectal.toml` |
+| `make` | builds every view of the cells in the Makefile's CELLS, which are those of signoff/ectal.toml, one make job a cell (`make -j` builds them side by side), runs our own checks of the built cells (`make checks`), and then `signoff run signoff/ectal.toml` |
+| `make checks` | `make layout-check`, `make report-check` and `make lef-check`, which judge the built cells before sign-off and fail on their own |
 | `make layout-check` | judges the layout figures against the layout rows of the specification, in place of signoff's spec items that it cannot run yet (signoff/pending) |
-| `make test` | runs the unit tests of the Rust core and of the layout bench |
+| `make report-check` | judges each cell's build report (build/report/CELL.json) against its GDS, the layout bench and the figures of tests/cases/reports.toml |
+| `make lef-check` | reads the kit's tech LEF, our site and every built cell LEF with OpenROAD and fails on any warning or error |
+| `make test` | runs the unit tests of the Rust core, the layout bench and our checks |
 | `python3 scripts/layout_checks.py` | prints the layout figures of the built cells (node spacing, bent gates, supply links off the rails), the bench `layout` of signoff/ectal.toml |
 | `tests/cases/dice_sizing/run.sh` | the schematic runs that chose the widths of ectal_dice_1 (doc/ectal_dice_1.md) |
 
@@ -16,7 +19,7 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 
 ## Tools
 
-The build needs Rust (cargo), Python 3 with venv and the klayout module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, with the KLayout, Magic, Netgen and ngspice that it calls. The Makefile makes the virtual environment `.venv` with the pinned ortools of `solver/requirements.txt`.
+The build needs Rust (cargo), Python 3 with venv and the klayout module, OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, with the KLayout, Magic, Netgen and ngspice that it calls. The Makefile makes the virtual environment `.venv` with the pinned ortools of `solver/requirements.txt`.
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending, which lists what is not met or not built yet.
 
@@ -24,16 +27,16 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 | path | contents |
 |---|---|
-| src/ | the Rust core and its `ectal` command (`ectal build [CELL ...]`, `ectal template`) |
+| src/ | the Rust core and its `ectal` command (`ectal build [CELL ...]`, `ectal place CELL ...` for a placement alone, `ectal template`) |
 | solver/cpsat.py | the shim that solves one CP-SAT model with ortools |
 | template/ectal12t.toml | the template, checked against the kit's rule values at every build |
 | cells/ | CELL.cdl and CELL.toml for every cell |
-| scripts/ | the layout bench, KLayout Python |
+| scripts/ | the layout bench (KLayout Python), the report check and the LEF check |
 | lef/ | committed LEF views and the site |
 | signoff/ | our sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the layout bench |
-| tests/cases/ | our own test inputs, with the layout fixtures in tests/cases/layout |
+| tests/ | tests of the layout bench and of our checks |
+| tests/cases/ | our own test inputs, with the layout fixtures in tests/cases/layout and the expected report figures in reports.toml |
 | tests/faults/ | the patches that signoff plants as faults |
 | doc/ | the design-review record |
 
-Built files go to build/ (GDS in build/gds, LEF in build/lef) and are never committed.
+Built files go to build/ (GDS in build/gds, LEF in build/lef, build reports in build/report) and are never committed.

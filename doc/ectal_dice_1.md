@@ -123,7 +123,7 @@ The placement proves the least width of each device row on its own, with every d
 | with the six sensitive pairs | 19 | 45.96 | 1.49 |
 | without them | 18 | 43.55 | 1.41 |
 
-Both widths come from `cargo test --release dice_least_width_with_and_without_pairs -- --nocapture`, where each row's width solve ended OPTIMAL.
+Both widths come from the build report that `ectal build ectal_dice_1` writes (build/report/ectal_dice_1.json), where each row's width solve ended OPTIMAL, and `make report-check` holds the cell to them.
 
 `ectal build ectal_dice_1` gave these solves and models.
 
@@ -151,7 +151,7 @@ The layout bench (scripts/layout_checks.py) extracts the GDS with KLayout on the
 | generator, as drawn | 2.170 | q0 q2 | q0 and q2 |
 | layout bench on the GDS | 2.170 | q0 q2 | q0 and q2 |
 
-The figures come from `ectal build ectal_dice_1` and `python3 scripts/layout_checks.py`, and the DICE unit test checks that the bench and the drawn figure agree within the 5 nm grid. The generator refuses a cell whose drawn figure falls below sensitive_spacing before it routes, naming the pair. The model's figure is lower because f0p lies on an uncontacted junction of 0.265 um between two gates, where the model counts 0.34 um, the length of a contacted side. The bench also counts no bent gate and no supply metal that joins device terminals off the rails.
+The figures come from `ectal build ectal_dice_1` and `python3 scripts/layout_checks.py`, and `make report-check` checks on every build that the bench and the drawn figure agree within the 5 nm grid. The generator refuses a cell whose drawn figure falls below sensitive_spacing before it routes, naming the pair. The model's figure is lower because f0p lies on an uncontacted junction of 0.265 um between two gates, where the model counts 0.34 um, the length of a contacted side. The bench also counts no bent gate and no supply metal that joins device terminals off the rails.
 
 ## Known weakness
 
