@@ -5,7 +5,7 @@ ECTAL := target/release/ectal
 CELLS := ectal_dice_1 ectal_fill_1 ectal_inv_1 ectal_tap
 GDS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts place layout-check report-check lef-check checks signoff test views clean
+.PHONY: all layouts place layout-check report-check lef-check checks signoff test views bench-generator clean
 
 all: signoff
 
@@ -49,9 +49,13 @@ test: $(PYTHON)
 	cargo test --release --locked
 	python3 -m unittest discover --start-directory tests --pattern 'test_*.py'
 
+# The generator's 42-device benchmark, which is no library cell and does not gate CI
+bench-generator: $(ECTAL) $(PYTHON)
+	$(ECTAL) build --from tests/cases isodice_uniform
+
 # Renew the committed LEF views from the last build
 views: layouts
-	cp build/lef/*.lef lef/
+	cp build/lef/ectal_site.lef $(CELLS:%=build/lef/%.lef) lef/
 
 clean:
 	rm -rf build target .venv

@@ -181,7 +181,7 @@ The hold runs keep GATE low and D at the stored value for 1 ms with a 1 us step.
 Third review
 ------------
 
-The DICE landed, and a probe of the generator on a 42-device Iso-DICE netlist did not route. "Ectal architecture" then changed the placement tie-breaks, added order retries, built each cell once in CI and set a layout budget, and one more reviewer read the changed plan. The table gives the findings that the repair of the build answers.
+The DICE landed, and a probe of the generator on a 42-device Iso-DICE netlist did not route. "Ectal architecture" then changed the placement tie-breaks, added order retries, built each cell once in CI and set a layout budget, and one more reviewer read the changed plan. The table gives the findings with the repairs that answer them, the order search (R19, R20) and the build (R21 to R23).
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +193,18 @@ The DICE landed, and a probe of the generator on a 42-device Iso-DICE netlist di
      - severity
      - fix, or why none
      - covered by
+   * - R19
+     - The tie-breaks were solver time-outs, and a retry could not reach the widening.
+     - The DICE's share and order solves ended FEASIBLE at their limits of 60 and 30 deterministic s on every build. A retry that forbade the order would end FEASIBLE at its limit, UNKNOWN or INFEASIBLE, and each failed the cell before one more site was tried.
+     - high
+     - The width of each row is proven first, OPTIMAL only. The order is then a decision question in ascending width from that width, with at least the shared gate lines that cells/CELL.toml states, and its first answer is taken. Both rows stand on one sequence of gate line positions, each holding one finger of each row at one x, which is how the routed DICE order stood. INFEASIBLE moves to the next width, and UNKNOWN fails the cell. Where routing does not settle, the order is forbidden and asked again, at most two orders a width and one more site. Each net's routing model is a decision question too, with no objective, so it no longer ends FEASIBLE at its limit.
+     - Unit tests of the Rust core: an order that does not route followed by one that does at the same width, a cell that routes only one site wider, a cell that never routes within the counts and fails naming both, other routing failures that are not retried, shared lines that the least width cannot hold (crossed_stacks, three lines one site wider than one), and more lines than the gate nets allow, failing named. ectal_dice_1 routes on its first order at 19 sites, every solve OPTIMAL.
+   * - R20
+     - The layout budget left out routing and retries.
+     - The placement budgets alone took 12.7 of 15 core-minutes. One unsettled Iso-DICE routing of 400 rounds is about 2.3 minutes of one core, and no count bounded the attempts. The DICE's width proofs alone took 45 deterministic s against a budget of 40.
+     - medium
+     - At most four routing attempts a cell. The DICE is held to 60 deterministic s of placement, and its build line and report give every solve with its time, the orders tried and the width at which it routed.
+     - The build line of ectal_dice_1: 46.7 deterministic s of placement, one order, 83 s of wall time on our eight-core machine. ``make bench-generator`` on the 42-device benchmark, which does not route yet (row ``miss:isodice_uniform_routes``).
    * - R21
      - The faults line of the budget left out the Iso-DICE builds and the searches on the input junctions.
      - Two placer entries that each placed a clean and a faulted copy, three Iso-DICE builds and about 860 junction runs come to about 143 core-minutes against the 105 planned.

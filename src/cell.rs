@@ -4,8 +4,8 @@ use crate::devices::{self, Devices};
 use crate::dims::Dims;
 use crate::geom::{Rect, Shapes};
 use crate::netlist::{CellFile, Channel, Netlist};
-use crate::place::{self, Nearest, Placement};
-use crate::route::{self, Fixed, Layer, Routed};
+use crate::place::{Nearest, Orders, Placement};
+use crate::route::{self, Fixed, Layer, Routed, Unrouted};
 use crate::solver::Solver;
 use crate::template::Template;
 
@@ -42,14 +42,51 @@ pub fn build(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims
 }
 
 fn logic(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<Built, String> {
-    let placement = place::place(&netlist.name, &netlist, cell, template, dims, solver)?;
-    finish(netlist, cell, placement, template, dims, solver)
+    let name = netlist.name.clone();
+    let (mut orders, first) = Orders::first(&name, &netlist, cell, template, dims, solver)?;
+    first_routed(&name, &mut orders, first, solver, |placement| finish(netlist.clone(), cell, placement, template, dims, solver))
+}
+
+/// Routes each order in turn until one settles, within the counts that `Orders::again` keeps.
+fn first_routed(
+    name: &str,
+    orders: &mut Orders,
+    first: Placement,
+    solver: &Solver,
+    mut route: impl FnMut(Placement) -> Result<Built, Unrouted>,
+) -> Result<Built, String> {
+    let mut next = Some(first);
+    let mut last = String::new();
+    while let Some(placement) = next {
+        match route(placement) {
+            Ok(mut built) => {
+                built.orders = orders.tried.len();
+                return Ok(built);
+            }
+            Err(Unrouted::Failed(why)) => return Err(why),
+            Err(Unrouted::Unsettled(why)) => {
+                eprintln!("{why}; asking for another order");
+                last = why;
+                next = orders.again(solver)?;
+            }
+        }
+    }
+    let first = orders.first_sites();
+    let at = |sites: i64| orders.tried.iter().filter(|&&s| s == sites).count();
+    Err(format!(
+        "{name}: routing did not settle on any of {} orders, {} at {first} sites and {} at {} sites; {}; the last: {last}",
+        orders.tried.len(),
+        at(first),
+        at(first + 1),
+        first + 1,
+        orders.summary()
+    ))
 }
 
 /// Placement and devices without routing or shapes, for the drawn-spacing check of a placement.
 pub fn place_only(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<Built, String> {
     cell.check_against(&netlist)?;
-    let placement = place::place(&netlist.name, &netlist, cell, template, dims, solver)?;
+    let (_, placement) = Orders::first(&netlist.name, &netlist, cell, template, dims, solver)?;
     let nearest = devices::build(&placement, &netlist, template, dims)?.nearest(cell);
     let (name, width) = (netlist.name.clone(), placement.width);
     Ok(Built { name, width, shapes: Shapes::default(), netlist, placement: Some(placement), routed: None, nearest, orders: 1 })
@@ -63,7 +100,7 @@ pub fn finish(
     template: &Template,
     dims: &Dims,
     solver: &Solver,
-) -> Result<Built, String> {
+) -> Result<Built, Unrouted> {
     let name = netlist.name.clone();
     let width = placement.width;
     let devices = devices::build(&placement, &netlist, template, dims)?;
@@ -74,7 +111,8 @@ pub fn finish(
             let (apart, sites) = (nm / 1000.0, width / template.site_width);
             return Err(format!(
                 "{name}: at {sites} sites, diffusions {a} and {b} of pair {pair} stand {apart:.4} um apart as drawn, closer than sensitive_spacing"
-            ));
+            )
+            .into());
         }
     }
     let mut shapes = Shapes::default();
@@ -220,7 +258,7 @@ fn draw_devices(shapes: &mut Shapes, devices: &Devices, width: i64, template: &T
 #[cfg(test)]
 pub mod tests {
     use super::*;
-    use crate::place::Placed;
+    use crate::place::{self, Placed};
     use crate::rules::tests::kit_rules;
     use crate::solver::tests::solver;
     use std::path::Path;
@@ -309,8 +347,8 @@ pub mod tests {
             solves: Vec::new(),
             nearest: None,
         };
-        let Err(err) = finish(netlist.clone(), &cell, placement(1995), &k.template, &k.dims, &solver("close")) else {
-            panic!("a pair 1.995 um apart passed")
+        let Err(Unrouted::Failed(err)) = finish(netlist.clone(), &cell, placement(1995), &k.template, &k.dims, &solver("close")) else {
+            panic!("a pair 1.995 um apart did not fail")
         };
         assert!(err.contains("Y and Z of pair Y Z stand 1.9950 um apart"), "{err}");
         let built = finish(netlist, &cell, placement(2000), &k.template, &k.dims, &solver("apart")).unwrap();
@@ -330,5 +368,80 @@ pub mod tests {
         let lef = crate::writers::lef_text(&built, &k.template).unwrap();
         assert!(lef.lines().any(|l| l == "MACRO nand2"), "{lef}");
         assert!(!lef.contains("MACRO nand2 ;"), "{lef}");
+    }
+
+    /// Orders of two_inverters handed to a stand-in router that settles only where `settles`
+    /// says, with the orders it saw as (sites, columns).
+    fn retried(name: &str, settles: impl Fn(usize, i64) -> bool) -> (Result<Built, String>, Vec<(i64, String)>) {
+        let k = kit();
+        let (netlist, cell) = case("two_inverters", "two_inverters");
+        // with no line to share, the rows order apart and many orders fit each width
+        let cell = CellFile { shared_lines: Some(0), ..cell };
+        let solver = solver(name);
+        let (mut orders, first) = Orders::first(name, &netlist, &cell, &k.template, &k.dims, &solver).unwrap();
+        let mut seen = Vec::new();
+        let built = first_routed(name, &mut orders, first, &solver, |placement| {
+            let sites = placement.width / k.template.site_width;
+            let columns: Vec<String> = placement.placed.iter().map(|p| format!("{:?}@{}", p.column, p.x)).collect();
+            seen.push((sites, columns.join(" ")));
+            if !settles(seen.len(), sites) {
+                return Err(Unrouted::Unsettled(format!("{name}: nets still clash")));
+            }
+            let width = placement.width;
+            Ok(Built { name: name.into(), width, shapes: Shapes::default(), netlist: netlist.clone(), placement: Some(placement), routed: None, nearest: None, orders: 0 })
+        });
+        (built, seen)
+    }
+
+    fn distinct(seen: &[(i64, String)]) {
+        for (i, a) in seen.iter().enumerate() {
+            assert!(seen[i + 1..].iter().all(|b| b != a), "order {a:?} asked twice");
+        }
+    }
+
+    #[test]
+    fn a_later_order_of_the_same_width_routes() {
+        let (built, seen) = retried("retry_same", |attempt, _| attempt == 2);
+        let built = built.unwrap();
+        assert_eq!(built.orders, 2);
+        assert_eq!(seen[0].0, seen[1].0);
+        distinct(&seen);
+    }
+
+    #[test]
+    fn an_order_one_site_wider_routes() {
+        let least = retried("retry_least", |_, _| true).1[0].0;
+        let (built, seen) = retried("retry_wider", |_, sites| sites > least);
+        let built = built.unwrap();
+        assert_eq!(built.width / 480, least + 1);
+        assert_eq!(seen.iter().filter(|s| s.0 == least).count(), 2);
+        assert_eq!(built.orders, 3);
+        distinct(&seen);
+    }
+
+    #[test]
+    fn no_order_that_routes_within_the_counts_fails_named() {
+        let (built, seen) = retried("retry_never", |_, _| false);
+        let Err(err) = built else { panic!("an order routed") };
+        let least = seen[0].0;
+        let counts = format!("routing did not settle on any of 4 orders, 2 at {least} sites and 2 at {} sites", least + 1);
+        assert!(err.contains(&counts), "{err}");
+        assert_eq!(seen.len(), 4);
+        distinct(&seen);
+    }
+
+    #[test]
+    fn other_routing_failures_are_not_retried() {
+        let k = kit();
+        let (netlist, cell) = case("two_inverters", "two_inverters");
+        let solver = solver("retry_failed");
+        let (mut orders, first) = Orders::first("retry_failed", &netlist, &cell, &k.template, &k.dims, &solver).unwrap();
+        let mut calls = 0;
+        let routed = first_routed("retry_failed", &mut orders, first, &solver, |_| {
+            calls += 1;
+            Err(Unrouted::Failed("retry_failed: pin A has no access point".into()))
+        });
+        let Err(err) = routed else { panic!("an order routed") };
+        assert_eq!((calls, err.as_str()), (1, "retry_failed: pin A has no access point"));
     }
 }

@@ -16,10 +16,12 @@ use place::Nearest;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: ectal build [CELL ...] | ectal place CELL ... | ectal template";
+const USAGE: &str = "usage: ectal build [--from DIR] [CELL ...] | ectal place [--from DIR] CELL ... | ectal template";
 
 struct Project {
     root: PathBuf,
+    /// Where CELL.cdl and CELL.toml are read from
+    cells: PathBuf,
     rules: rules::Rules,
     template: template::Template,
     dims: dims::Dims,
@@ -32,11 +34,11 @@ impl Project {
         let rules = rules::Rules::load(Path::new(&pdk_root), &template.kit)?;
         template.check(&rules)?;
         let dims = dims::Dims::from_rules(&rules)?;
-        Ok(Project { root: root.to_path_buf(), rules, template, dims })
+        Ok(Project { root: root.to_path_buf(), cells: root.join("cells"), rules, template, dims })
     }
 
     fn cells(&self) -> Result<Vec<String>, String> {
-        let dir = self.root.join("cells");
+        let dir = &self.cells;
         let mut names: Vec<String> = std::fs::read_dir(&dir)
             .map_err(|e| format!("{}: {e}", dir.display()))?
             .filter_map(|e| e.ok())
@@ -47,16 +49,18 @@ impl Project {
     }
 
     fn inputs(&self, name: &str) -> Result<(Netlist, CellFile, solver::Solver), String> {
-        let netlist = Netlist::load(&self.root.join(format!("cells/{name}.cdl")))?;
+        let path = self.cells.join(format!("{name}.cdl"));
+        let netlist = Netlist::load(&path)?;
         if netlist.name != name {
-            return Err(format!("cells/{name}.cdl holds subcircuit {}", netlist.name));
+            return Err(format!("{} holds subcircuit {}", path.display(), netlist.name));
         }
-        let description = CellFile::load(&self.root.join(format!("cells/{name}.toml")))?;
+        let description = CellFile::load(&self.cells.join(format!("{name}.toml")))?;
         let solver = solver::Solver::for_project(&self.root, &self.root.join("build/solve"));
         Ok((netlist, description, solver))
     }
 
     fn build(&self, name: &str) -> Result<(), String> {
+        let start = std::time::Instant::now();
         let (netlist, description, solver) = self.inputs(name)?;
         let built = cell::build(netlist, &description, &self.template, &self.dims, &solver)?;
         let gds = format!("build/gds/{name}.gds");
@@ -64,21 +68,22 @@ impl Project {
         let lef = writers::lef_text(&built, &self.template)?;
         write(&self.root.join(format!("build/lef/{name}.lef")), &lef)?;
         let digest = report::digest(&self.root.join(&gds))?;
-        self.finish(&built, Some((&gds, &digest)))
+        self.finish(&built, Some((&gds, &digest)), start)
     }
 
     /// Placement alone, whose report the drawn-spacing check reads
     fn place(&self, name: &str) -> Result<(), String> {
+        let start = std::time::Instant::now();
         let (netlist, description, solver) = self.inputs(name)?;
         let built = cell::place_only(netlist, &description, &self.template, &self.dims, &solver)?;
-        self.finish(&built, None)
+        self.finish(&built, None, start)
     }
 
-    fn finish(&self, built: &cell::Built, gds: Option<(&str, &str)>) -> Result<(), String> {
+    fn finish(&self, built: &cell::Built, gds: Option<(&str, &str)>, start: std::time::Instant) -> Result<(), String> {
         let report = report::report(built, self.template.site_width, self.dims.grid, gds);
         let text = serde_json::to_string_pretty(&report).map_err(|e| e.to_string())?;
         write(&self.root.join(format!("build/report/{}.json", built.name)), &format!("{text}\n"))?;
-        println!("{}", line(built, self.template.site_width));
+        println!("{}; wall time {:.0} s", line(built, self.template.site_width), start.elapsed().as_secs_f64());
         Ok(())
     }
 }
@@ -89,7 +94,8 @@ fn line(built: &cell::Built, site: i64) -> String {
     let plural = if sites == 1 { "" } else { "s" };
     let mut line = format!("{}: {sites} site{plural} ({} um)", built.name, template::um(built.width));
     if let Some(p) = &built.placement {
-        line += &format!(", {} without the sensitive pairs", p.width_without_pairs / site);
+        let shared = p.placed.iter().filter(|c| c.column.n.is_some() && c.column.p.is_some()).count();
+        line += &format!(", {} without the sensitive pairs, {shared} shared gate lines", p.width_without_pairs / site);
     }
     let solves = built.placement.iter().flat_map(|p| p.solves.iter()).chain(built.routed.iter().flat_map(|r| r.solves.iter()));
     for solve in solves {
@@ -101,9 +107,16 @@ fn line(built: &cell::Built, site: i64) -> String {
             line += &format!("; nearest sensitive diffusions {:.4} um apart {how} ({pair}, {a} and {b})", nm / 1000.0);
         }
     }
+    let seconds = |solves: &[solver::Solve]| solves.iter().map(|s| s.deterministic_time).sum::<f64>();
+    if let Some(p) = &built.placement {
+        line += &format!("; placement {:.1} deterministic s", seconds(&p.solves));
+    }
     if let Some(routed) = &built.routed {
+        line += &format!("; routing {:.1} deterministic s", seconds(&routed.solves));
         let plural = if routed.rounds == 1 { "" } else { "s" };
         line += &format!("; routing settled after {} round{plural} of negotiation", routed.rounds);
+        let plural = if built.orders == 1 { "" } else { "s" };
+        line += &format!(" on the last of {} order{plural} tried, at {sites} sites", built.orders);
     }
     line
 }
@@ -117,7 +130,13 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
 
 fn run(args: &[String]) -> Result<(), String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
-    let project = Project::open(&root)?;
+    let mut project = Project::open(&root)?;
+    let mut args = args.to_vec();
+    if args.get(1).map(String::as_str) == Some("--from") {
+        let dir = args.get(2).ok_or_else(|| USAGE.to_string())?;
+        project.cells = root.join(dir);
+        args.drain(1..3);
+    }
     match args.first().map(String::as_str) {
         Some("template") => {
             let t = &project.template;
@@ -140,9 +159,10 @@ fn run(args: &[String]) -> Result<(), String> {
             }
             let mut failed = Vec::new();
             for name in &names {
+                let start = std::time::Instant::now();
                 let done = if command == "build" { project.build(name) } else { project.place(name) };
                 if let Err(e) = done {
-                    eprintln!("{name}: FAILED: {e}");
+                    eprintln!("{name}: FAILED after {:.0} s of wall time: {e}", start.elapsed().as_secs_f64());
                     failed.push(name.clone());
                 }
             }

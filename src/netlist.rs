@@ -230,6 +230,9 @@ pub struct CellFile {
     /// Sites of a tap or fill cell
     #[serde(default)]
     pub sites: Option<i64>,
+    /// Gate lines that an n-channel and a p-channel finger must share for the cell to route
+    #[serde(default)]
+    pub shared_lines: Option<usize>,
 }
 
 impl CellFile {
@@ -245,7 +248,8 @@ impl CellFile {
             .map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
         let cell: CellFile = toml::from_str(&text).map_err(|e| format!("{}: {e}", path.display()))?;
         match cell.kind.as_str() {
-            "logic" => {}
+            "logic" if cell.shared_lines.is_some() => {}
+            "logic" => return Err(format!("{}: a logic cell states its shared_lines", path.display())),
             "tap" | "fill" if cell.sites.unwrap_or(0) >= 1 => {}
             "tap" | "fill" => return Err(format!("{}: a {} cell needs sites", path.display(), cell.kind)),
             other => return Err(format!("{}: unknown kind {other}", path.display())),
@@ -353,7 +357,7 @@ MP0 Y A VDD VDD sg13_lv_pmos w=1.12u
         let dir = std::env::temp_dir().join(format!("ectal-cell-{}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
         let path = dir.join("cell.toml");
-        for bad in ["kind = \"latch\"\n", "kind = \"tap\"\n", "kind = logic\n"] {
+        for bad in ["kind = \"latch\"\n", "kind = \"tap\"\n", "kind = logic\n", "kind = \"logic\"\n", "kind = \"logic\"\nshared_lines = -1\n"] {
             std::fs::write(&path, bad).unwrap();
             assert!(CellFile::load(&path).is_err(), "{bad}");
         }

@@ -2,9 +2,10 @@
 //!
 //! Each device becomes one or more fingers. Each row is a circuit over one node for each finger
 //! and flip, whose arcs cost the least distance between gate centres, so the chosen arcs bound
-//! the width from below, and the least width of each row is proven OPTIMAL. A second model then
-//! sets both rows at that width, pairing n-channel and p-channel fingers of one gate net into
-//! shared columns and shortening the nets, and takes the best answer within its limit.
+//! the width from below, and the least width of each row is proven OPTIMAL. The order is then a
+//! decision question in ascending width: both rows on one sequence of gate line positions, with
+//! at least the shared gate lines that the cell states, whose first answer is taken. Where its
+//! routing does not settle, the order is forbidden and the question asked again.
 
 use crate::dims::Dims;
 use crate::netlist::{CellFile, Channel, Netlist};
@@ -12,10 +13,12 @@ use crate::solver::{Lit, Model, Reply, Solve, Solver};
 use crate::template::Template;
 use std::collections::{BTreeMap, BTreeSet};
 
-/// Deterministic limits of each width solve, the share solve and the order solve
+/// Deterministic limits of each width solve and each order question
 pub const WIDTH_LIMIT: f64 = 60.0;
-pub const SHARE_LIMIT: f64 = 60.0;
-pub const ORDER_LIMIT: f64 = 30.0;
+pub const ORDER_LIMIT: f64 = 60.0;
+/// Orders tried at one width before one more site, and sites past the width of the first order
+pub const ORDERS_A_WIDTH: usize = 2;
+pub const EXTRA_SITES: i64 = 1;
 
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Finger {
@@ -212,21 +215,11 @@ struct Problem {
     costs: Vec<(usize, bool, usize, bool, i64)>,
     margins: Vec<i64>,
     apart: Vec<Apart>,
-    /// Gate centre to the centre of a side's diffusion, in grid units
-    reach: Vec<i64>,
     /// Length of a contacted side's diffusion, in nm
     extent: i64,
     site: i64,
+    grid: i64,
     x_top: i64,
-}
-
-struct Vars {
-    sites: usize,
-    xs: Vec<usize>,
-    flips: Vec<usize>,
-    pairs: Vec<(usize, usize, usize)>,
-    /// Arc literals by (tail, head), each a (finger, flipped) node or None for the end node
-    arcs: BTreeMap<(Option<(usize, bool)>, Option<(usize, bool)>), usize>,
 }
 
 impl Problem {
@@ -306,18 +299,16 @@ impl Problem {
         let widest = costs.iter().map(|c| c.4).chain(margins.iter().copied()).max().unwrap_or(0);
         let room = count as i64 * (widest + unit(s + extent)) + 2 * widest;
         let x_top = (room / site + 1) * site;
-        let reach = reach.iter().map(|r| r / g).collect();
-        Ok(Problem { fingers, rows, costs, margins, apart, reach, extent, site, x_top })
+        Ok(Problem { fingers, rows, costs, margins, apart, extent, site, grid: g, x_top })
     }
 
     /// The model of the rows in `channels`, without an objective.
-    fn model(&self, name: &str, channels: &[Channel]) -> (Model, Vars) {
+    fn model(&self, name: &str, channels: &[Channel]) -> (Model, usize) {
         let (site, x_top) = (self.site, self.x_top);
         let count = self.fingers.len();
         let included = |f: usize| channels.contains(&self.fingers[f].0);
         let mut m = Model::new(name);
         let sites = m.int("sites", 1, x_top / site);
-        let mut arc_vars = BTreeMap::new();
         let xs: Vec<usize> = (0..count).map(|f| m.int(&format!("x{f}"), self.margins[f], x_top)).collect();
         let flips: Vec<usize> = (0..count).map(|f| m.bool(&format!("flip{f}"))).collect();
         for f in (0..count).filter(|&f| included(f)) {
@@ -347,8 +338,6 @@ impl Problem {
                     let last = m.bool(&format!("last{f}_{}", flipped as u8));
                     arcs.push((0, node(f, flipped), Lit::Pos(first)));
                     arcs.push((node(f, flipped), 0, Lit::Pos(last)));
-                    arc_vars.insert((None, Some((f, flipped))), first);
-                    arc_vars.insert((Some((f, flipped)), None), last);
                     width_terms.push((first, self.margins[f]));
                     width_terms.push((last, self.margins[f]));
                 }
@@ -356,7 +345,6 @@ impl Problem {
             for &(a, fa, b, fb, d) in self.costs.iter().filter(|c| index.contains_key(&c.0)) {
                 let next = m.bool(&format!("next{a}_{}_{b}_{}", fa as u8, fb as u8));
                 arcs.push((node(a, fa), node(b, fb), Lit::Pos(next)));
-                arc_vars.insert((Some((a, fa)), Some((b, fb))), next);
                 m.linear(&[(xs[b], 1), (xs[a], -1)], d, x_top, &[Lit::Pos(next)]);
                 width_terms.push((next, d));
             }
@@ -364,28 +352,13 @@ impl Problem {
             m.linear(&width_terms, -2 * x_top * (count as i64 + 1), 0, &[]);
         }
 
-        // an n-channel and a p-channel finger of one gate net may share a column
-        let mut pairs = Vec::new();
-        if channels.len() == 2 {
-            for &i in &self.rows[0] {
-                for &j in &self.rows[1] {
-                    let (a, b) = (&self.fingers[i].1, &self.fingers[j].1);
-                    if a.gate == b.gate && a.l == b.l {
-                        let together = m.bool(&format!("column{i}_{j}"));
-                        m.linear(&[(xs[i], 1), (xs[j], -1)], 0, 0, &[Lit::Pos(together)]);
-                        pairs.push((i, j, together));
-                    }
-                }
-            }
-            for f in 0..count {
-                let mine: Vec<Lit> = pairs.iter().filter(|p| p.0 == f || p.1 == f).map(|p| Lit::Pos(p.2)).collect();
-                if mine.len() > 1 {
-                    m.at_most_one(&mine);
-                }
-            }
-        }
+        self.keep_apart(&mut m, &xs, &flips, &included);
+        (m, sites)
+    }
 
-        // sensitive pairs, joined diffusions included
+    /// Sensitive pairs, joined diffusions included
+    fn keep_apart(&self, m: &mut Model, xs: &[usize], flips: &[usize], included: &dyn Fn(usize) -> bool) {
+        let big = 8 * self.x_top;
         for apart in self.apart.iter().filter(|a| a.spaced) {
             let [(fa, sa, ka), (fb, sb, kb)] = apart.ends;
             if !included(fa) || !included(fb) {
@@ -395,146 +368,372 @@ impl Problem {
             merge(&mut terms);
             let constant = sa * ka - sb * kb;
             let order = m.bool(&format!("apart_{}", apart.label));
-            let big = 8 * x_top;
             m.linear(&terms, apart.least - constant, big, &[Lit::Pos(order)]);
             m.linear(&terms, -big, -apart.least - constant, &[Lit::Neg(order)]);
         }
-        (m, Vars { sites, xs, flips, pairs, arcs: arc_vars })
     }
 
-    /// Gate and diffusion centres of every net but the supplies, as (terms, constant).
-    fn terminals(&self, v: &Vars) -> BTreeMap<&str, Vec<(Vec<(usize, i64)>, i64)>> {
-        let mut out: BTreeMap<&str, Vec<(Vec<(usize, i64)>, i64)>> = BTreeMap::new();
-        for (f, (_, finger)) in self.fingers.iter().enumerate() {
-            out.entry(&finger.gate).or_default().push((vec![(v.xs[f], 1)], 0));
-            let k = self.reach[f];
-            for (side, net) in [(-1, &finger.left), (1, &finger.right)] {
-                out.entry(net).or_default().push((vec![(v.xs[f], 1), (v.flips[f], -2 * side * k)], side * k));
+    /// The order question at `sites`: both rows on one sequence of gate line positions, each
+    /// position holding at most one finger of each row, and at least `shared_lines` positions
+    /// whose two fingers share their gate net. A position's two fingers stand at one x, as one
+    /// shared line or as two lines of other nets broken between the rows. The row with more
+    /// fingers fills every position, so the other row's lines never stand a few tens of nm off
+    /// them, where their gate contacts would find no room between the rows.
+    fn order_model(&self, name: &str, sites: i64, shared_lines: usize) -> (Model, Slots) {
+        let count = self.fingers.len();
+        let top = sites * self.site;
+        let positions = self.rows.iter().map(Vec::len).max().unwrap_or(0);
+        let mut m = Model::new(name);
+        let xs: Vec<usize> = (0..count).map(|f| m.int(&format!("x{f}"), self.margins[f], top - self.margins[f])).collect();
+        let flips: Vec<usize> = (0..count).map(|f| m.bool(&format!("flip{f}"))).collect();
+        let at: Vec<Vec<usize>> = (0..count).map(|f| (0..positions).map(|k| m.bool(&format!("at{f}_{k}"))).collect()).collect();
+        let centre: Vec<usize> = (0..positions).map(|k| m.int(&format!("position{k}"), 0, top)).collect();
+        for k in 1..positions {
+            m.linear(&[(centre[k], 1), (centre[k - 1], -1)], 0, top, &[]);
+        }
+        for f in 0..count {
+            m.linear(&at[f].iter().map(|&a| (a, 1)).collect::<Vec<_>>(), 1, 1, &[]);
+            for k in 0..positions {
+                m.linear(&[(xs[f], 1), (centre[k], -1)], 0, 0, &[Lit::Pos(at[f][k])]);
             }
         }
-        out.retain(|net, ends| !Netlist::is_supply(net) && ends.len() > 1);
-        out
+        let flipped = |f: usize, on: bool| if on { Lit::Pos(flips[f]) } else { Lit::Neg(flips[f]) };
+        let cost: BTreeMap<(usize, bool, usize, bool), i64> = self.costs.iter().map(|&(a, fa, b, fb, d)| ((a, fa, b, fb), d)).collect();
+        for (r, row) in self.rows.iter().enumerate().filter(|(_, row)| !row.is_empty()) {
+            let spare = positions - row.len();
+            let mut empty = Vec::new();
+            for k in 0..positions {
+                let terms: Vec<(usize, i64)> = row.iter().map(|&f| (at[f][k], 1)).collect();
+                if spare == 0 {
+                    m.linear(&terms, 1, 1, &[]);
+                    continue;
+                }
+                let none = m.bool(&format!("empty{r}_{k}"));
+                let mut terms = terms;
+                terms.push((none, 1));
+                m.linear(&terms, 1, 1, &[]);
+                empty.push(none);
+            }
+            // neighbours in the row, past empty positions of its own
+            for k in 0..positions {
+                for l in k + 1..positions.min(k + 2 + spare) {
+                    let between: Vec<Lit> = (k + 1..l).map(|e| Lit::Pos(empty[e])).collect();
+                    for &a in row {
+                        for &b in row.iter().filter(|&&b| b != a) {
+                            for (fa, fb) in [(false, false), (false, true), (true, false), (true, true)] {
+                                let mut when = vec![Lit::Pos(at[a][k]), Lit::Pos(at[b][l]), flipped(a, fa), flipped(b, fb)];
+                                when.extend(between.iter().copied());
+                                m.linear(&[(centre[l], 1), (centre[k], -1)], cost[&(a, fa, b, fb)], top, &when);
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        // shared lines: positions whose fingers have one gate net and length
+        let mut lines = Vec::new();
+        let key = |f: usize| (self.fingers[f].1.gate.clone(), self.fingers[f].1.l);
+        let keys: BTreeSet<(String, i64)> = self.rows[0].iter().map(|&f| key(f)).filter(|k| self.rows[1].iter().any(|&g| key(g) == *k)).collect();
+        for k in 0..positions {
+            for gate in &keys {
+                let line = m.bool(&format!("shared{k}_{}", gate.0));
+                for row in &self.rows {
+                    let mut terms: Vec<(usize, i64)> = row.iter().filter(|&&f| key(f) == *gate).map(|&f| (at[f][k], 1)).collect();
+                    terms.push((line, -1));
+                    m.linear(&terms, 0, 1, &[]);
+                }
+                lines.push((line, 1));
+            }
+        }
+        m.linear(&lines, shared_lines as i64, positions as i64, &[]);
+        self.keep_apart(&mut m, &xs, &flips, &|_| true);
+        // a placement and its mirror image are one answer
+        if let Some(&f) = self.rows.iter().flatten().next() {
+            m.linear(&[(xs[f], 2)], 0, top, &[]);
+        }
+        (m, Slots { xs, flips, at })
     }
 }
 
-/// The least width of a cell in sites, proven OPTIMAL, and where each finger stood in the proof.
+/// Variables of the order question
+struct Slots {
+    xs: Vec<usize>,
+    flips: Vec<usize>,
+    /// A literal for each finger at each gate line position
+    at: Vec<Vec<usize>>,
+}
+
+/// The least width of a cell in sites, proven OPTIMAL, with its solves
 struct Least {
     sites: i64,
-    found: BTreeMap<usize, (i64, bool)>,
     solves: Vec<Solve>,
 }
 
 /// Least width first. Where no sensitive pair reaches across, the rows are proven one at a time.
 fn least_width(name: &str, problem: &Problem, solver: &Solver, role: &'static str) -> Result<Least, String> {
-    let mut least = Least { sites: 1, found: BTreeMap::new(), solves: Vec::new() };
+    let mut least = Least { sites: 1, solves: Vec::new() };
     let joint = problem.apart.iter().any(|a| a.across);
     let groups: Vec<(&str, Vec<Channel>)> =
         if joint { vec![("place", CHANNELS.to_vec())] } else { vec![("place_n", vec![Channel::N]), ("place_p", vec![Channel::P])] };
     for (suffix, channels) in &groups {
-        let (mut m, v) = problem.model(&format!("{name}.{suffix}"), channels);
-        m.minimise(&[(v.sites, 1)]);
+        let (mut m, sites) = problem.model(&format!("{name}.{suffix}"), channels);
+        m.minimise(&[(sites, 1)]);
         let reply = solver.solve(&m, WIDTH_LIMIT, &["OPTIMAL"])?;
-        least.sites = least.sites.max(reply.value(v.sites));
+        least.sites = least.sites.max(reply.value(sites));
         least.solves.push(reply.record(&m.name, role));
-        for f in problem.rows.iter().zip(CHANNELS).filter(|(_, c)| channels.contains(c)).flat_map(|(r, _)| r.iter()) {
-            least.found.insert(*f, (reply.value(v.xs[*f]), reply.value(v.flips[*f]) != 0));
-        }
     }
     Ok(least)
 }
 
-pub fn place(
-    name: &str,
-    netlist: &Netlist,
-    cell: &CellFile,
-    template: &Template,
-    dims: &Dims,
-    solver: &Solver,
-) -> Result<Placement, String> {
-    let problem = Problem::new(netlist, cell, template, dims)?;
-    if problem.fingers.is_empty() {
-        return Err(format!("{name}: no devices to place"));
-    }
-    let Least { sites: least, found, mut solves } = least_width(name, &problem, solver, "width")?;
-    let mut without = least;
-    if problem.apart.iter().any(|a| a.spaced) {
-        let free = CellFile { sensitive: Vec::new(), ..cell.clone() };
-        let free = least_width(&format!("{name}.free"), &Problem::new(netlist, &free, template, dims)?, solver, "width without pairs")?;
-        without = free.sites;
-        solves.extend(free.solves);
-    }
-
-    // Then, at that width, the most columns shared by an n-channel and a p-channel finger, and
-    // with those kept, the least span of the nets. Neither tie-break proves OPTIMAL within
-    // reach, so each takes the best answer within its deterministic limit, the same on every run.
-    let (mut m, v) = problem.model(&format!("{name}.share"), &CHANNELS);
-    m.linear(&[(v.sites, 1)], least, least, &[]);
-    m.minimise(&v.pairs.iter().map(|&(_, _, together)| (together, -1)).collect::<Vec<_>>());
-    // start from the rows of the width solves
-    for row in &problem.rows {
-        let mut order: Vec<usize> = row.clone();
-        order.sort_by_key(|f| found[f].0);
-        let nodes: Vec<Option<(usize, bool)>> =
-            std::iter::once(None).chain(order.iter().map(|&f| Some((f, found[&f].1)))).chain(std::iter::once(None)).collect();
-        for (&arc, &var) in &v.arcs {
-            if row.contains(&arc.0.or(arc.1).unwrap().0) {
-                m.hint(var, nodes.windows(2).any(|w| (w[0], w[1]) == arc) as i64);
+/// The largest number of shared gate lines that any width allows: a matching of n-channel and
+/// p-channel fingers of one gate net and length, by augmenting paths.
+fn most_shared(problem: &Problem) -> usize {
+    let fingers = &problem.fingers;
+    let candidates = |i: usize| -> Vec<usize> {
+        problem.rows[1].iter().copied().filter(|&j| fingers[i].1.gate == fingers[j].1.gate && fingers[i].1.l == fingers[j].1.l).collect()
+    };
+    fn augment(i: usize, candidates: &dyn Fn(usize) -> Vec<usize>, seen: &mut BTreeSet<usize>, partner: &mut BTreeMap<usize, usize>) -> bool {
+        for j in candidates(i) {
+            if !seen.insert(j) {
+                continue;
+            }
+            let free = match partner.get(&j) {
+                None => true,
+                Some(&k) => augment(k, candidates, seen, partner),
+            };
+            if free {
+                partner.insert(j, i);
+                return true;
             }
         }
-        for &f in row {
-            m.hint(v.xs[f], found[&f].0);
-            m.hint(v.flips[f], found[&f].1 as i64);
+        false
+    }
+    let mut partner = BTreeMap::new();
+    problem.rows[0].iter().filter(|&&i| augment(i, &candidates, &mut BTreeSet::new(), &mut partner)).count()
+}
+
+/// Placement orders of one cell, each an answer to a decision question: an order at a given
+/// width with at least the shared gate lines that the cell states. The widths are proven first.
+pub struct Orders {
+    name: String,
+    problem: Problem,
+    shared_lines: usize,
+    /// Width in sites proven least, of the first order, and of the order asked for now
+    least: i64,
+    first: i64,
+    sites: i64,
+    at_this_width: usize,
+    without: i64,
+    /// Orders whose routing did not settle, each as the literals of its fingers' positions
+    forbidden: Vec<Vec<usize>>,
+    last: Option<(Reply, Slots)>,
+    pub solves: Vec<Solve>,
+    pub tried: Vec<i64>,
+}
+
+impl Orders {
+    /// Proves the least width with and without the sensitive pairs, then finds the first order,
+    /// asking in ascending width from the least.
+    pub fn first(name: &str, netlist: &Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<(Orders, Placement), String> {
+        let problem = Problem::new(netlist, cell, template, dims)?;
+        if problem.fingers.is_empty() {
+            return Err(format!("{name}: no devices to place"));
+        }
+        let shared_lines = cell.shared_lines.ok_or_else(|| format!("{name}: no shared_lines stated"))?;
+        let most = most_shared(&problem);
+        if shared_lines > most {
+            return Err(format!("{name}: no width holds {shared_lines} shared gate lines, the gate nets allow {most} at most"));
+        }
+        let Least { sites: least, mut solves } = least_width(name, &problem, solver, "width")?;
+        let mut without = least;
+        if problem.apart.iter().any(|a| a.spaced) {
+            let free = CellFile { sensitive: Vec::new(), ..cell.clone() };
+            let free = least_width(&format!("{name}.free"), &Problem::new(netlist, &free, template, dims)?, solver, "width without pairs")?;
+            without = free.sites;
+            solves.extend(free.solves);
+        }
+        let top = problem.x_top / problem.site;
+        let mut orders = Orders {
+            name: name.to_string(),
+            problem,
+            shared_lines,
+            least,
+            first: least,
+            sites: least,
+            at_this_width: 0,
+            without,
+            forbidden: Vec::new(),
+            last: None,
+            solves,
+            tried: Vec::new(),
+        };
+        while orders.sites <= top {
+            if let Some(placement) = orders.ask(solver)? {
+                orders.first = orders.sites;
+                return Ok((orders, placement));
+            }
+            orders.sites += 1;
+        }
+        Err(format!("{name}: no order with {shared_lines} shared gate lines up to {top} sites"))
+    }
+
+    /// Forbids the last order, whose routing did not settle, and asks for another: at most
+    /// ORDERS_A_WIDTH a width, and at most EXTRA_SITES past the width of the first order.
+    pub fn again(&mut self, solver: &Solver) -> Result<Option<Placement>, String> {
+        if let Some((reply, v)) = &self.last {
+            let chosen = v.at.iter().flatten().copied().filter(|&var| reply.value(var) != 0);
+            self.forbidden.push(chosen.collect());
+        }
+        loop {
+            if self.at_this_width >= ORDERS_A_WIDTH {
+                self.sites += 1;
+                self.at_this_width = 0;
+            }
+            if self.sites > self.first + EXTRA_SITES {
+                return Ok(None);
+            }
+            match self.ask(solver)? {
+                Some(placement) => return Ok(Some(placement)),
+                None => self.at_this_width = ORDERS_A_WIDTH,
+            }
         }
     }
-    for &(_, _, together) in &v.pairs {
-        m.hint(together, 0);
-    }
-    let shares = solver.solve(&m, SHARE_LIMIT, &["OPTIMAL", "FEASIBLE"])?;
-    solves.push(shares.record(&m.name, "share"));
-    let shared: i64 = v.pairs.iter().map(|&(_, _, together)| shares.value(together)).sum();
 
-    let (mut m, v) = problem.model(&format!("{name}.order"), &CHANNELS);
-    m.linear(&[(v.sites, 1)], least, least, &[]);
-    let lits: Vec<(usize, i64)> = v.pairs.iter().map(|&(_, _, together)| (together, 1)).collect();
-    m.linear(&lits, shared, lits.len() as i64, &[]);
-    // Both models are built alike up to here, so the share answer is a whole start.
-    for var in 0..shares.values.len() {
-        m.hint(var, shares.value(var));
+    pub fn first_sites(&self) -> i64 {
+        self.first
     }
-    let mut objective = Vec::new();
-    for (net, ends) in problem.terminals(&v) {
-        // Nets with more terminals weigh more, which favours the storage ring and the clock.
-        let lo = m.int(&format!("lo_{net}"), -problem.x_top, problem.x_top);
-        let hi = m.int(&format!("hi_{net}"), -problem.x_top, problem.x_top);
-        for (terms, constant) in &ends {
-            let mut below = terms.clone();
-            below.push((lo, -1));
-            m.linear(&below, -*constant, 4 * problem.x_top, &[]);
-            let mut above = terms.clone();
-            above.push((hi, -1));
-            m.linear(&above, -4 * problem.x_top, -*constant, &[]);
+
+    /// The solves so far, for a cell that fails after placement
+    pub fn summary(&self) -> String {
+        let seconds: f64 = self.solves.iter().map(|s| s.deterministic_time).sum();
+        format!(
+            "{} solves of placement, {seconds:.1} deterministic s, least width {} sites and {} without the sensitive pairs, {} shared gate lines asked",
+            self.solves.len(),
+            self.least,
+            self.without,
+            self.shared_lines
+        )
+    }
+
+    /// One decision question at the current width; None where it is INFEASIBLE.
+    fn ask(&mut self, solver: &Solver) -> Result<Option<Placement>, String> {
+        let problem = &self.problem;
+        let attempt = self.at_this_width + 1;
+        let (mut m, v) = problem.order_model(&format!("{}.order_{}_{attempt}", self.name, self.sites), self.sites, self.shared_lines);
+        // An order is the finger at each position, flips left out, so one finger turned is no new order.
+        for order in &self.forbidden {
+            m.clause(&order.iter().map(|&var| Lit::Neg(var)).collect::<Vec<_>>());
         }
-        let weight = ends.len() as i64;
-        objective.push((hi, weight));
-        objective.push((lo, -weight));
+        // the models differ only in their width and forbidden orders, so the last answer is a whole start
+        if let Some((reply, _)) = &self.last {
+            for var in 0..reply.values.len() {
+                m.hint(var, reply.value(var));
+            }
+        }
+        let reply = solver.solve(&m, ORDER_LIMIT, &["OPTIMAL", "FEASIBLE", "INFEASIBLE"])?;
+        self.solves.push(reply.record(&m.name, "order"));
+        if reply.status == "INFEASIBLE" {
+            return Ok(None);
+        }
+        self.at_this_width += 1;
+        self.tried.push(self.sites);
+        let site = problem.site * problem.grid;
+        let answer = Answer::compact(problem, &reply, &v, self.sites).map_err(|why| format!("{}: {why}", self.name))?;
+        let placement = Placement {
+            placed: decode(&answer, &problem.fingers, problem.grid),
+            width: self.sites * site,
+            width_without_pairs: self.without * site,
+            solves: self.solves.clone(),
+            nearest: nearest(problem, &answer),
+        };
+        self.last = Some((reply, v));
+        Ok(Some(placement))
     }
-    m.minimise(&objective);
-    let reply = solver.solve(&m, ORDER_LIMIT, &["OPTIMAL", "FEASIBLE"])?;
-    solves.push(reply.record(&m.name, "order"));
+}
 
-    let placed = decode(&reply, &problem.fingers, &v, dims.grid);
-    let nearest = nearest(&problem, &reply, &v, dims.grid);
-    let site = template.site_width;
-    Ok(Placement { placed, width: least * site, width_without_pairs: without * site, solves, nearest })
+/// An order as placed: gate centres in grid units, flips and the chosen shared lines.
+struct Answer {
+    x: Vec<i64>,
+    flip: Vec<bool>,
+    shared: Vec<(usize, usize)>,
+}
+
+impl Answer {
+    /// The solver's order with every gate centre as far left as the arcs it chose, the shared
+    /// lines, the margins and the sensitive pairs on the sides it chose allow. A decision question
+    /// leaves the slack anywhere, and a junction stretched across it would only add diffusion.
+    fn compact(problem: &Problem, reply: &Reply, v: &Slots, sites: i64) -> Result<Answer, String> {
+        let count = problem.fingers.len();
+        let flip: Vec<bool> = v.flips.iter().map(|&f| reply.value(f) != 0).collect();
+        let found: Vec<i64> = v.xs.iter().map(|&x| reply.value(x)).collect();
+        let position: Vec<usize> = v.at.iter().map(|at| at.iter().position(|&a| reply.value(a) != 0).unwrap_or(0)).collect();
+        let cost: BTreeMap<(usize, bool, usize, bool), i64> = problem.costs.iter().map(|&(a, fa, b, fb, d)| ((a, fa, b, fb), d)).collect();
+        let mut by_position: Vec<usize> = (0..count).collect();
+        by_position.sort_by_key(|&f| (position[f], problem.fingers[f].0));
+        // x[b] >= x[a] + d for each (a, b, d): row neighbours, positions in order, and one x a position
+        let mut after: Vec<(usize, usize, i64)> = Vec::new();
+        for row in &problem.rows {
+            let mut mine: Vec<usize> = row.clone();
+            mine.sort_by_key(|&f| position[f]);
+            for pair in mine.windows(2) {
+                let (a, b) = (pair[0], pair[1]);
+                after.push((a, b, cost[&(a, flip[a], b, flip[b])]));
+            }
+        }
+        for pair in by_position.windows(2) {
+            let (a, b) = (pair[0], pair[1]);
+            after.push((a, b, 0));
+            if position[a] == position[b] {
+                after.push((b, a, 0));
+            }
+        }
+        let shared: Vec<(usize, usize)> = by_position
+            .windows(2)
+            .map(|pair| (pair[0], pair[1]))
+            .filter(|&(a, b)| position[a] == position[b] && problem.fingers[a].1.gate == problem.fingers[b].1.gate && problem.fingers[a].1.l == problem.fingers[b].1.l)
+            .collect();
+        // Sensitive diffusions keep the distance that the answer gave them, up to sensitive_spacing,
+        // so moving left neither closes a pair nor opens one that the model left too close.
+        for apart in problem.apart.iter().filter(|a| a.spaced) {
+            let [(fa, sa, ka), (fb, sb, kb)] = apart.ends;
+            let offset = |f: usize, side: i64, k: i64| side * k * (1 - 2 * flip[f] as i64);
+            let (oa, ob) = (offset(fa, sa, ka), offset(fb, sb, kb));
+            let apart_now = found[fa] + oa - found[fb] - ob;
+            let kept = apart.least.min(apart_now.abs());
+            if apart_now >= 0 {
+                after.push((fb, fa, kept + ob - oa));
+            } else {
+                after.push((fa, fb, kept + oa - ob));
+            }
+        }
+        let top = problem.site * sites;
+        let mut x = problem.margins.clone();
+        for _ in 0..=count {
+            let mut moved = false;
+            for &(a, b, d) in &after {
+                if x[b] < x[a] + d {
+                    x[b] = x[a] + d;
+                    moved = true;
+                }
+            }
+            if !moved {
+                if let Some(f) = (0..count).find(|&f| x[f] > top - problem.margins[f]) {
+                    return Err(format!("finger {} moved past the cell side", problem.fingers[f].1.device));
+                }
+                return Ok(Answer { x, flip, shared });
+            }
+        }
+        Err("the placement's spacing constraints form a cycle".to_string())
+    }
 }
 
 /// Each side's diffusion runs for the contacted extent beyond its gate edge, as the model has it.
-fn nearest(problem: &Problem, reply: &Reply, v: &Vars, g: i64) -> Option<Nearest> {
-    let centre = |(f, side, k): (usize, i64, i64)| reply.value(v.xs[f]) + side * k * (1 - 2 * reply.value(v.flips[f]));
+fn nearest(problem: &Problem, answer: &Answer) -> Option<Nearest> {
+    let centre = |(f, side, k): (usize, i64, i64)| answer.x[f] + side * k * (1 - 2 * answer.flip[f] as i64);
     let mut best: Option<Nearest> = None;
     for apart in &problem.apart {
         let [a, b] = apart.ends;
-        let gap = ((centre(a) - centre(b)).abs() * g - problem.extent).max(0);
+        let gap = ((centre(a) - centre(b)).abs() * problem.grid - problem.extent).max(0);
         let nm = (gap as f64).hypot(apart.dy as f64);
         if best.as_ref().is_none_or(|n| nm < n.nm) {
             best = Some(Nearest { nm, pair: apart.pair.clone(), nets: apart.nets.clone() });
@@ -544,29 +743,26 @@ fn nearest(problem: &Problem, reply: &Reply, v: &Vars, g: i64) -> Option<Nearest
 }
 
 /// Columns in x order, each finger turned as placed.
-fn decode(reply: &Reply, fingers: &[(Channel, Finger)], v: &Vars, g: i64) -> Vec<Placed> {
-    let Vars { xs, flips, pairs, .. } = v;
+fn decode(answer: &Answer, fingers: &[(Channel, Finger)], g: i64) -> Vec<Placed> {
     let turned = |f: usize| -> Column {
         let (channel, finger) = &fingers[f];
         let mut finger = finger.clone();
-        if reply.value(flips[f]) != 0 {
+        if answer.flip[f] {
             std::mem::swap(&mut finger.left, &mut finger.right);
         }
         alone(*channel, &finger)
     };
     let mut placed = Vec::new();
     let mut taken = vec![false; fingers.len()];
-    for &(i, j, together) in pairs.iter() {
-        if reply.value(together) != 0 {
-            let p = turned(j).p;
-            placed.push(Placed { column: Column { p, ..turned(i) }, x: reply.value(xs[i]) * g });
-            taken[i] = true;
-            taken[j] = true;
-        }
+    for &(i, j) in &answer.shared {
+        let p = turned(j).p;
+        placed.push(Placed { column: Column { p, ..turned(i) }, x: answer.x[i] * g });
+        taken[i] = true;
+        taken[j] = true;
     }
     for f in 0..fingers.len() {
         if !taken[f] {
-            placed.push(Placed { column: turned(f), x: reply.value(xs[f]) * g });
+            placed.push(Placed { column: turned(f), x: answer.x[f] * g });
         }
     }
     placed.sort_by_key(|p| (p.x, p.column.p.is_some()));
@@ -590,7 +786,7 @@ mod tests {
     fn placed(name: &str, description: &str) -> Result<Placement, String> {
         let k = kit();
         let (netlist, cell) = case(name, description);
-        place(name, &netlist, &cell, &k.template, &k.dims, &solver(description))
+        Orders::first(name, &netlist, &cell, &k.template, &k.dims, &solver(description)).map(|(_, p)| p)
     }
 
     fn fingers_of(name: &str) -> (crate::cell::tests::Kit, Netlist, Vec<(Channel, Finger)>) {
@@ -644,7 +840,7 @@ mod tests {
     #[test]
     fn nand2_shares_and_flips() {
         let p = placed("nand2", "nand2").unwrap();
-        assert_eq!(status(&p), ["OPTIMAL", "OPTIMAL", "OPTIMAL", "OPTIMAL"]);
+        assert_eq!(status(&p), ["OPTIMAL", "OPTIMAL", "OPTIMAL"]);
         assert_eq!(p.placed.len(), 2);
         // shared junctions in both rows: gates one contacted pitch apart, four sites
         assert_eq!(p.placed[1].x - p.placed[0].x, 510);
@@ -767,5 +963,35 @@ mod tests {
                 assert!(gap(a, b) >= 2000, "a1 at {a:?}, b1 at {b:?}");
             }
         }
+    }
+
+    fn crossed(shared_lines: usize) -> Result<Placement, String> {
+        let k = kit();
+        let (netlist, cell) = case("crossed_stacks", "crossed_stacks");
+        let cell = CellFile { shared_lines: Some(shared_lines), ..cell };
+        let name = format!("crossed_{shared_lines}");
+        Orders::first(&name, &netlist, &cell, &k.template, &k.dims, &solver(&name)).map(|(_, p)| p)
+    }
+
+    fn shared(p: &Placement) -> usize {
+        p.placed.iter().filter(|c| c.column.n.is_some() && c.column.p.is_some()).count()
+    }
+
+    #[test]
+    fn shared_lines_that_the_least_width_cannot_hold_move_wider() {
+        let one = crossed(1).unwrap();
+        let all = crossed(3).unwrap();
+        println!("{} sites for one shared line, {} for three", one.width / 480, all.width / 480);
+        assert!(shared(&one) >= 1 && shared(&all) == 3);
+        assert!(all.width > one.width && one.width == one.width_without_pairs);
+        let questions: Vec<&Solve> = all.solves.iter().filter(|s| s.role == "order").collect();
+        assert!(questions.len() >= 2);
+        assert!(questions[..questions.len() - 1].iter().all(|s| s.status == "INFEASIBLE"), "{questions:?}");
+    }
+
+    #[test]
+    fn shared_lines_that_no_width_holds_fail_named() {
+        let err = crossed(4).unwrap_err();
+        assert!(err.contains("no width holds 4 shared gate lines, the gate nets allow 3 at most"), "{err}");
     }
 }

@@ -5,8 +5,9 @@
 //! tracks, Via1 where they cross, gate contacts, and poly joining neighbouring gates of one net.
 //! The nets first negotiate: each takes its cheapest tree while pieces that clash with other
 //! nets cost more, round after round, until no two nets clash. Each net's tree then starts the
-//! search of its own CP-SAT model, a flow of one unit from its root terminal to every other
-//! terminal and chosen pin access, over the pieces that no other net's metal excludes. Last,
+//! search of its own CP-SAT decision model, a flow of one unit from its root terminal to every
+//! other terminal and chosen pin access, over the pieces that no other net's metal excludes, and
+//! its first answer is taken. Last,
 //! gaps between shapes of one net below the layer's spacing are filled, and islands of metal
 //! below the least area are lengthened.
 
@@ -60,6 +61,28 @@ struct Piece {
     reserved: Vec<(Layer, Rect)>,
     cost: i64,
     nets: Vec<String>,
+}
+
+/// Why a placed cell has no routing: the negotiation did not settle on its order, which another
+/// order may cure, or anything else, which fails the cell.
+#[derive(Debug)]
+pub enum Unrouted {
+    Unsettled(String),
+    Failed(String),
+}
+
+impl From<String> for Unrouted {
+    fn from(why: String) -> Unrouted {
+        Unrouted::Failed(why)
+    }
+}
+
+impl std::fmt::Display for Unrouted {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            Unrouted::Unsettled(why) | Unrouted::Failed(why) => f.write_str(why),
+        }
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -157,7 +180,7 @@ pub fn route(
     template: &Template,
     dims: &Dims,
     solver: &Solver,
-) -> Result<Routed, String> {
+) -> Result<Routed, Unrouted> {
     let grid = Grid::new(devices, width, template, dims);
     let terminals = terminals(name, devices, &grid)?;
     let ports = netlist.signal_ports();
@@ -194,6 +217,8 @@ pub fn route(
     let mut pressure = 1;
     let mut settled = false;
     let mut rounds = 0;
+    let mut left: BTreeSet<&str> = BTreeSet::new();
+    let mut left_pieces = 0;
     for _ in 0..NEGOTIATIONS {
         rounds += 1;
         for (n, net) in nets.iter().enumerate() {
@@ -217,6 +242,8 @@ pub fn route(
             settled = true;
             break;
         }
+        left_pieces = contested.len();
+        left = contested.iter().flat_map(|&e| owners[e].iter().map(|&o| nets[o].as_str())).collect();
         // a contested piece costs at least one Metal1 pitch of wire more each round
         for e in contested {
             history[e] += pieces[e].cost.max((dims.stack_width() + dims.m1_space) / dims.grid);
@@ -224,7 +251,11 @@ pub fn route(
         pressure = (pressure * 3 / 2 + 1).min(MOST_PRESSURE);
     }
     if !settled {
-        return Err(format!("{name}: nets still clash after {NEGOTIATIONS} rounds of routing"));
+        let left: Vec<&str> = left.into_iter().collect();
+        return Err(Unrouted::Unsettled(format!(
+            "{name}: nets still clash after {NEGOTIATIONS} rounds of routing, {left_pieces} pieces of {} contested",
+            left.join(" ")
+        )));
     }
 
     // Each net's tree then starts the search of its own model, among the pieces left to it.
@@ -250,9 +281,11 @@ pub fn route(
     let (mut shapes, access) = decode(&pieces, &taken);
     let mut drawn: Vec<(Layer, Rect, String)> = fixed.metal1.iter().map(|(r, n)| (Layer::Metal1, *r, n.clone())).collect();
     drawn.extend(devices.gates.iter().map(|g| (Layer::Poly, g.rect, g.net.clone())));
-    let bridges = bridges(&shapes, &drawn, dims).map_err(|why| format!("{name}: {why}"))?;
+    // A gap that no fill can close leaves this order's routing unfinished, which another order may cure.
+    let activ: Vec<Rect> = devices.activ.iter().map(|(_, a)| *a).collect();
+    let bridges = bridges(&shapes, &drawn, &activ, dims).map_err(|why| Unrouted::Unsettled(format!("{name}: {why}")))?;
     shapes.extend(bridges);
-    widen(&mut shapes, &drawn, width, dims).map_err(|why| format!("{name}: {why}"))?;
+    widen(&mut shapes, &drawn, width, dims).map_err(|why| Unrouted::Unsettled(format!("{name}: {why}")))?;
     shapes.sort();
     Ok(Routed { shapes, access, solves, rounds })
 }
@@ -260,7 +293,7 @@ pub fn route(
 /// Fill between two shapes of one net that face each other closer than their layer's spacing,
 /// which the kit's space and notch rules flag although the net is one. The pieces keep other
 /// nets away but not their own, so a tree that leaves and comes back leaves such gaps.
-fn bridges(routed: &[(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], dims: &Dims) -> Result<Vec<(Layer, Rect, String)>, String> {
+fn bridges(routed: &[(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], activ: &[Rect], dims: &Dims) -> Result<Vec<(Layer, Rect, String)>, String> {
     let all: Vec<&(Layer, Rect, String)> = routed.iter().chain(fixed.iter()).collect();
     let mut out = Vec::new();
     for (i, &(layer, a, ref net)) in all.iter().copied().enumerate() {
@@ -281,9 +314,15 @@ fn bridges(routed: &[(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], di
             } else {
                 corner_fills(&a, &b, layer_width(dims, layer), dims)
             };
-            let clear = |fill: &Vec<Rect>| fill.iter().all(|f| all.iter().all(|o| o.0 != layer || &o.2 == net || !too_close(f, &o.1, space)));
+            // poly that reached Activ would widen or add a gate
+            let clear = |fill: &Vec<Rect>| {
+                fill.iter().all(|f| {
+                    all.iter().all(|o| o.0 != layer || &o.2 == net || !too_close(f, &o.1, space))
+                        && (layer != Layer::Poly || activ.iter().all(|a| !too_close(f, a, dims.poly_to_activ)))
+                })
+            };
             let Some(fill) = fills.into_iter().find(clear) else {
-                return Err(format!("{net} leaves a gap on {layer:?} between x {x1} and {x0} nm, y {y1} and {y0} nm, too near another net to fill"));
+                return Err(format!("{net} leaves a gap on {layer:?} between x {x1} and {x0} nm, y {y1} and {y0} nm, too near another net or Activ to fill"));
             };
             out.extend(fill.into_iter().map(|f| (layer, f, net.clone())));
         }
@@ -727,8 +766,10 @@ fn model(
     let mut edge = |m: &mut Model, a: Node, b: Node, piece: Option<usize>| {
         let forward = m.int("f", 0, capacity);
         let backward = m.int("f", 0, capacity);
+        // a piece carries flow only while it is drawn, and is drawn only while it carries flow
         if let Some(e) = piece {
             m.linear(&[(forward, 1), (backward, 1), (var[&e], -capacity)], -capacity, 0, &[]);
+            m.linear(&[(forward, 1), (backward, 1), (var[&e], -1)], 0, 2 * capacity, &[]);
         }
         flows_at.entry(a).or_default().extend([(forward, -1), (backward, 1)]);
         flows_at.entry(b).or_default().extend([(forward, 1), (backward, -1)]);
@@ -767,8 +808,6 @@ fn model(
         let c = constant.get(&node).copied().unwrap_or(0);
         m.linear(&terms, c, c, &[]);
     }
-    let objective: Vec<(usize, i64)> = var.iter().map(|(&e, &v)| (v, pieces[e].cost)).collect();
-    m.minimise(&objective);
     Ok((m, var, edges))
 }
 
@@ -988,12 +1027,23 @@ mod tests {
         let k = kit();
         // Metal2 space 0.21: a gap of 0.205 is filled, one of 0.21 is left
         let near = [metal(Layer::Metal2, 0, 0, 200, 500, "a"), metal(Layer::Metal2, 0, 705, 200, 1200, "a")];
-        assert_eq!(bridges(&near, &[], &k.dims).unwrap(), vec![metal(Layer::Metal2, 0, 500, 200, 705, "a")]);
+        assert_eq!(bridges(&near, &[], &[], &k.dims).unwrap(), vec![metal(Layer::Metal2, 0, 500, 200, 705, "a")]);
         let apart = [metal(Layer::Metal2, 0, 0, 200, 500, "a"), metal(Layer::Metal2, 0, 710, 200, 1200, "a")];
-        assert!(bridges(&apart, &[], &k.dims).unwrap().is_empty());
+        assert!(bridges(&apart, &[], &[], &k.dims).unwrap().is_empty());
         // two nets at the same gap are the router's business, not a fill
         let two = [metal(Layer::Metal2, 0, 0, 200, 500, "a"), metal(Layer::Metal2, 0, 705, 200, 1200, "b")];
-        assert!(bridges(&two, &[], &k.dims).unwrap().is_empty());
+        assert!(bridges(&two, &[], &[], &k.dims).unwrap().is_empty());
+    }
+
+    #[test]
+    fn poly_fill_keeps_off_activ() {
+        let k = kit();
+        // a poly gap of 0.14 below Gat.b, with Activ Gat.d (0.07) beside the fill and then 5 nm nearer
+        let gap = [metal(Layer::Poly, 0, 0, 130, 500, "g"), metal(Layer::Poly, 0, 640, 130, 1000, "g")];
+        let beside = |x0: i64| [Rect::new(x0, 400, x0 + 600, 800)];
+        assert_eq!(bridges(&gap, &[], &beside(200), &k.dims).unwrap(), vec![metal(Layer::Poly, 0, 500, 130, 640, "g")]);
+        let err = bridges(&gap, &[], &beside(195), &k.dims).unwrap_err();
+        assert!(err.contains("g leaves a gap on Poly") && err.contains("Activ"), "{err}");
     }
 
     #[test]
@@ -1002,22 +1052,22 @@ mod tests {
         // Metal1 space 0.18: corners 0.10 apart in x and 0.10 in y
         let a = metal(Layer::Metal1, 0, 0, 160, 600, "a");
         let b = metal(Layer::Metal1, 260, 700, 900, 860, "a");
-        let fill = bridges(&[a.clone(), b.clone()], &[], &k.dims).unwrap();
+        let fill = bridges(&[a.clone(), b.clone()], &[], &[], &k.dims).unwrap();
         assert_eq!(fill.len(), 1);
         assert!(fill[0].1.overlaps(&a.1) && fill[0].1.overlaps(&b.1), "{fill:?}");
         // with another net just right of the corner, an L along the first shape is left
         let other = metal(Layer::Metal1, 420, 300, 580, 600, "c");
-        let fill = bridges(&[a.clone(), b.clone()], std::slice::from_ref(&other), &k.dims).unwrap();
+        let fill = bridges(&[a.clone(), b.clone()], std::slice::from_ref(&other), &[], &k.dims).unwrap();
         assert!(fill.len() == 2 && fill.iter().all(|f| !too_close(&f.1, &other.1, k.dims.m1_space)), "{fill:?}");
         // either order of the two shapes, and the mirror image with the gap running down, fill alike
-        let swapped = bridges(&[b.clone(), a.clone()], std::slice::from_ref(&other), &k.dims).unwrap();
+        let swapped = bridges(&[b.clone(), a.clone()], std::slice::from_ref(&other), &[], &k.dims).unwrap();
         assert_eq!(swapped, fill);
         let flip = |m: &(Layer, Rect, String)| (m.0, Rect::new(m.1.x0, -m.1.y0, m.1.x1, -m.1.y1), m.2.clone());
-        let down = bridges(&[flip(&a), flip(&b)], &[flip(&other)], &k.dims).unwrap();
+        let down = bridges(&[flip(&a), flip(&b)], &[flip(&other)], &[], &k.dims).unwrap();
         assert_eq!(down, fill.iter().map(flip).collect::<Vec<_>>());
         // and with no room at all the cell fails, naming the net
         let blocker = metal(Layer::Metal1, 200, 620, 240, 660, "c");
-        let err = bridges(&[a, b], &[blocker], &k.dims).unwrap_err();
+        let err = bridges(&[a, b], &[blocker], &[], &k.dims).unwrap_err();
         assert!(err.starts_with("a leaves a gap on Metal1"), "{err}");
     }
 

@@ -203,7 +203,8 @@ pub fn read_reply(
     if !accept.contains(&reply.status.as_str()) {
         return Err(format!("{name}: solver status {}, accepted only {}", reply.status, accept.join(" or ")));
     }
-    if reply.values.len() != reply.variables {
+    let found = matches!(reply.status.as_str(), "OPTIMAL" | "FEASIBLE");
+    if found && reply.values.len() != reply.variables {
         return Err(format!("{name}: solver reply holds {} values for {} variables", reply.values.len(), reply.variables));
     }
     Ok(reply)

@@ -1,2 +1,3 @@
 kind = "logic"
+shared_lines = 0
 sensitive = [["Y", "VSS"]]

@@ -1,1 +1,2 @@
 kind = "logic"
+shared_lines = 0

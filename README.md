@@ -12,6 +12,7 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 | `make report-check` | judges each cell's build report (build/report/CELL.json) against its GDS, the layout bench and the figures of tests/cases/reports.toml |
 | `make lef-check` | reads the kit's tech LEF, our site and every built cell LEF with OpenROAD and fails on any warning or error |
 | `make test` | runs the unit tests of the Rust core, the layout bench and our checks |
+| `make bench-generator` | places and routes the generator's 42-device benchmark, tests/cases/isodice_uniform, and prints its build line; it is no library cell and does not gate CI |
 | `python3 scripts/layout_checks.py` | prints the layout figures of the built cells (node spacing, bent gates, supply links off the rails), the bench `layout` of signoff/ectal.toml |
 | `tests/cases/dice_sizing/run.sh` | the schematic runs that chose the widths of ectal_dice_1 (doc/ectal_dice_1.md) |
 
@@ -27,7 +28,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 | path | contents |
 |---|---|
-| src/ | the Rust core and its `ectal` command (`ectal build [CELL ...]`, `ectal place CELL ...` for a placement alone, `ectal template`) |
+| src/ | the Rust core and its `ectal` command (`ectal build [--from DIR] [CELL ...]`, `ectal place [--from DIR] CELL ...` for a placement alone, `ectal template`) |
 | solver/cpsat.py | the shim that solves one CP-SAT model with ortools |
 | template/ectal12t.toml | the template, checked against the kit's rule values at every build |
 | cells/ | CELL.cdl and CELL.toml for every cell |

@@ -116,30 +116,29 @@ A maximum step of 150 ps, a twentieth of the strike window, gave critical charge
 
 ## Layout
 
-The placement proves the least width of each device row on its own, with every diffusion of one node of a sensitive pair at least 2.0 um from every diffusion of the other. The joined diffusions f0p and f0n count with q0, and f2p and f2n with q2. Two more solves then set the rows side by side at that width. The first looks for the most columns in which an n-channel and a p-channel finger of one gate net share a gate line. The second keeps at least that many shared columns and shortens the nets, weighting each net by its number of terminals, so the storage ring and the clock count most. Both stop at their deterministic limits with the best answer found.
+The placement first proves the least width of each device row on its own, with every diffusion of one node of a sensitive pair at least 2.0 um from every diffusion of the other. The joined diffusions f0p and f0n count with q0, and f2p and f2n with q2. It proves the width again without the pairs, which is what the spacing costs. The order is then a decision question at that width. Both rows stand on one sequence of gate line positions, each position holds one n-channel and one p-channel finger at one x, and at least nine positions are shared gate lines, as cells/ectal_dice_1.toml states. The first answer is taken, and every gate centre then moves as far left as the row spacings, the positions and the sensitive pairs allow.
 
 | placement | sites | area (um2) | against sg13g2_dlhq_1 (30.84 um2) |
 |---|---|---|---|
 | with the six sensitive pairs | 19 | 45.96 | 1.49 |
 | without them | 18 | 43.55 | 1.41 |
 
-Both widths come from the build report that `ectal build ectal_dice_1` writes (build/report/ectal_dice_1.json), where each row's width solve ended OPTIMAL, and `make report-check` holds the cell to them.
-
-`ectal build ectal_dice_1` gave these solves and models.
+These solves come from the build line of `ectal build ectal_dice_1` in a run of `make -j8` on our eight-core machine, and the build report build/report/ectal_dice_1.json holds them. `make report-check` holds the cell to both widths.
 
 | solve | status | variables | constraints | deterministic s |
 |---|---|---|---|---|
 | n-channel row width | OPTIMAL | 762 | 706 | 23.83 |
 | p-channel row width | OPTIMAL | 762 | 706 | 21.70 |
-| shared columns | FEASIBLE, 9 shared of at most 13 | 1494 | 1449 | 60.00 (limit) |
-| order | FEASIBLE | 1526 | 1570 | 30.05 (limit) |
-| routing, each of 12 nets | OPTIMAL | 134 to 370 | 99 to 237 | 0.35 at most |
+| n-channel row width without the pairs | OPTIMAL | 729 | 640 | 0.39 |
+| p-channel row width without the pairs | OPTIMAL | 729 | 640 | 0.23 |
+| order at 19 sites with nine shared lines | OPTIMAL | 586 | 15746 | 0.52 |
+| routing, each of 12 nets | OPTIMAL | 124 to 826 | 124 to 736 | 0.0015 at most |
 
-The routing negotiation settled after 115 rounds. The whole build took 6 min 48 s of wall time with one solver worker: 1 min 45 s in the width solves, 2 min 41 s in the shared-column solve, 1 min 40 s in the order solve and 42 s in routing.
+Placement took 46.7 deterministic s in all. The routing negotiation settled after 23 rounds on the first order, and the whole build took 83 s of wall time with one solver worker.
 
-The shared columns are what let the cell route. A shared column has one gate line across both rows, and its contact can sit on any track between them. In the first placements most gate lines stood alone, and lone lines of the two rows often stood a few tens of nm apart in x, so their contacts competed for the same few tracks and the negotiation never settled.
+Positions shared by both rows are what let the cell route. A shared gate line has one poly line across both rows, and its contact can sit on any track between them. A position of two other gate nets has two lines broken between the rows, one above the other. In the order that the earlier tie-break solves returned, each of the four lines that shared no gate net stood at the x of a line of the other row, and that order routed. Where lone lines of the two rows stand a few tens of nm apart, their contacts compete for the same few tracks. A working copy that asked the same question over the two row circuits, with lone lines free, found nine shared lines in 15.4 deterministic s, and none of its four orders at 19 and 20 sites routed.
 
-The drawn layout needed four fixes that the inverter had not shown. Where two fingers of unequal width share a junction, the wider Activ reaches Act.c (0.23 um) past its own gate, and an uncontacted junction between unequal widths stands 0.43 um between gate centres instead of 0.395 um. A net's own shapes that face each other closer than the layer's spacing are joined, and a routed island of Metal1 or Metal2 below the least area (M1.d, M2.d) is lengthened clear of other nets. Metal2 between the pin tracks stops half a Metal2 space short of the cell side, so that mirrored neighbours abut cleanly.
+The drawn layout needed four fixes that the inverter had not shown. Where two fingers of unequal width share a junction, the wider Activ reaches Act.c (0.23 um) past its own gate, and an uncontacted junction between unequal widths stands 0.43 um between gate centres instead of 0.395 um. A net's own shapes that face each other closer than the layer's spacing are joined, and a routed island of Metal1 or Metal2 below the least area (M1.d, M2.d) is lengthened clear of other nets. A poly fill keeps Gat.d from every Activ, so that it never widens a gate. Metal2 between the pin tracks stops half a Metal2 space short of the cell side, so that mirrored neighbours abut cleanly.
 
 ## Node spacing
 
@@ -147,14 +146,16 @@ The layout bench (scripts/layout_checks.py) extracts the GDS with KLayout on the
 
 | source | least distance (um) | pair | diffusions |
 |---|---|---|---|
-| placement model | 2.095 | q0 q3 | f0p and q3 |
-| generator, as drawn | 2.170 | q0 q2 | q0 and q2 |
-| layout bench on the GDS | 2.170 | q0 q2 | q0 and q2 |
+| placement model | 2.000 | q0 q1 | f0n and q1 |
+| generator, as drawn | 2.000 | q0 q1 | f0n and q1 |
+| layout bench on the GDS | 2.000 | q0 q1 | f0n and q1 |
 
-The figures come from `ectal build ectal_dice_1` and `python3 scripts/layout_checks.py`, and `make report-check` checks on every build that the bench and the drawn figure agree within the 5 nm grid. The generator refuses a cell whose drawn figure falls below sensitive_spacing before it routes, naming the pair. The model's figure is lower because f0p lies on an uncontacted junction of 0.265 um between two gates, where the model counts 0.34 um, the length of a contacted side. The bench also counts no bent gate and no supply metal that joins device terminals off the rails.
+The figures come from the same build and `make checks`, and `make report-check` checks on every build that the bench and the drawn figure agree within the 5 nm grid. The generator refuses a cell whose drawn figure falls below sensitive_spacing before it routes, naming the pair. The bench also counts no bent gate and no supply metal that joins device terminals off the rails.
 
 ## Known weakness
 
-Whether the cell routes at its least width depends on which order the two tie-break solves return. In a probe build of a working copy with SHARE_LIMIT at 30 and the negotiation allowed 2000 rounds, the shared-column solve found 7 shared columns, the order solve returned another order at the same width, and nets still clashed after the last round. We kept SHARE_LIMIT at 60, where the order routes, and no test covers other orders of the same width.
+The nearest pair stands at exactly sensitive_spacing, because the gate centres move as far left as the spacings allow. The specification's 2.0 um is met with no margin.
 
-Without its sensitive pairs the cell does not route at all. Probe builds of a working copy with the placer-spacing fault applied placed it at 18 sites, and nets still clashed after the last round at 18, 19 and 20 sites, and after 1500 rounds at 18 sites. The denser order leaves too little room between the rows for the gate contacts. A joint routing model of the clashing nets, tried in one of these probes, ended UNKNOWN at a 60 s deterministic limit, and we did not keep it.
+The cell routed on the first order. Where it does not, the generator forbids that order and asks again, at most two orders at 19 sites and two at 20. The retry is tested on a small fixture with a stand-in router, and no build of this cell has needed it.
+
+Nine shared lines are the most at 19 sites. A scratch formulation over the two row circuits, with an order literal for every two fingers of a row, proved ten INFEASIBLE at 19 sites in 1.46 deterministic s, and positions shared by both rows only narrow that question further. A Python prototype of the order question, asked for ten lines, ended UNKNOWN at 60 deterministic s instead of INFEASIBLE.
