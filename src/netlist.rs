@@ -366,13 +366,17 @@ MP0 Y A VDD VDD sg13_lv_pmos w=1.12u
         assert!(cell.check_against(&inv).unwrap_err().contains("q9"));
     }
 
-    /// Diffusion nets joined to `node` through devices that the given gate levels turn on, not past a supply.
-    fn joined(netlist: &Netlist, levels: &BTreeMap<&str, bool>, node: &str) -> Vec<String> {
+    /// Diffusion nets joined to `node` through devices that the given gate levels turn on, not
+    /// past a supply or a clock net, which its driver holds.
+    fn joined(netlist: &Netlist, levels: &BTreeMap<&str, bool>, clocks: &[&str], node: &str) -> Vec<String> {
         let mut found = vec![node.to_string()];
         let mut next = 0;
         while next < found.len() {
             let at = found[next].clone();
             next += 1;
+            if clocks.contains(&at.as_str()) {
+                continue;
+            }
             for d in &netlist.devices {
                 let on = levels.get(d.gate.as_str()).is_some_and(|&high| high == (d.channel == Channel::N));
                 if !on {
@@ -386,26 +390,55 @@ MP0 Y A VDD VDD sg13_lv_pmos w=1.12u
             }
         }
         found.remove(0);
+        found.retain(|net| !clocks.contains(&net.as_str()));
         found.sort();
         found
+    }
+
+    /// The joined diffusions of each storage node over both stored values with the clock stopped,
+    /// against the lists of the cell's description.
+    fn joined_follow_from_the_stopped_clock(cdl: &Path, description: &Path, clock: &[(&'static str, bool)], stored: &[&'static str]) {
+        let netlist = Netlist::load(cdl).unwrap();
+        let cell = CellFile::load(description).unwrap();
+        cell.check_against(&netlist).unwrap();
+        for node in &cell.storage {
+            let mut derived: Vec<String> = Vec::new();
+            for value in [false, true] {
+                // q0 and q2 hold the inverse of q1 and q3
+                let mut levels: BTreeMap<&str, bool> = clock.iter().copied().collect();
+                for &net in stored {
+                    levels.insert(net, (net == "q1" || net == "q3") == value);
+                }
+                let clocks: Vec<&str> = clock.iter().map(|c| c.0).collect();
+                derived.extend(joined(&netlist, &levels, &clocks, node));
+            }
+            derived.sort();
+            derived.dedup();
+            let mut listed = cell.joined.get(node).cloned().unwrap_or_default();
+            listed.sort();
+            assert_eq!(listed, derived, "joined diffusions of {node} in {}", netlist.name);
+        }
     }
 
     #[test]
     fn dice_joined_diffusions_follow_from_the_stopped_clock() {
         let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("cells");
-        let netlist = Netlist::load(&root.join("ectal_dice_1.cdl")).unwrap();
-        let cell = CellFile::load(&root.join("ectal_dice_1.toml")).unwrap();
-        cell.check_against(&netlist).unwrap();
         // GATE low: CLKB high, CLK low
-        let levels = BTreeMap::from([("GATE", false), ("CLKB", true), ("CLK", false)]);
-        for node in &cell.storage {
-            let mut listed = cell.joined.get(node).cloned().unwrap_or_default();
-            listed.sort();
-            assert_eq!(listed, joined(&netlist, &levels, node), "joined diffusions of {node}");
-        }
+        let clock = [("GATE", false), ("CLKB", true), ("CLK", false)];
+        joined_follow_from_the_stopped_clock(&root.join("ectal_dice_1.cdl"), &root.join("ectal_dice_1.toml"), &clock, &["q0", "q1", "q2", "q3"]);
         // the derivation sees a difference: with the clock running the other way, q0 joins ip and in
+        let netlist = Netlist::load(&root.join("ectal_dice_1.cdl")).unwrap();
         let open = BTreeMap::from([("GATE", true), ("CLKB", false), ("CLK", true)]);
-        assert_eq!(joined(&netlist, &open, "q0"), ["in", "ip", "q2"]);
+        assert_eq!(joined(&netlist, &open, &["GATE", "CLKB", "CLK"], "q0"), ["in", "ip", "q2"]);
+    }
+
+    #[test]
+    fn isodice_joined_diffusions_follow_from_the_stopped_clock() {
+        // GATE low: CLKB and CLKd high, CLK and CLKBd low; the keeper joins k1 to q1 holding 1 and k2 holding 0
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases");
+        let clock = [("GATE", false), ("CLKB", true), ("CLK", false), ("CLKBd", false), ("CLKd", true)];
+        let stored = ["q0", "q1", "q2", "q3"];
+        joined_follow_from_the_stopped_clock(&root.join("isodice_uniform.cdl"), &root.join("isodice_uniform.toml"), &clock, &stored);
     }
 
     #[test]
