@@ -138,7 +138,11 @@ def check_expected(report, expected):
     missing = [net for net in expected.get("metal1", []) if net not in report["metal1_nets"]]
     if missing:
         raise Failure(f"{cell}: no Metal1 on {', '.join(missing)}")
-    unknown = set(expected) - {"sites", "sites_without_pairs", "metal1"}
+    if "placement_s" in expected:
+        spent = sum(solve["deterministic_s"] for solve in report["solves"] if solve["role"] != "route")
+        if spent > expected["placement_s"]:
+            raise Failure(f"{cell}: placement took {spent:.2f} deterministic s, more than {expected['placement_s']}")
+    unknown = set(expected) - {"sites", "sites_without_pairs", "metal1", "placement_s"}
     if unknown:
         raise Failure(f"{cell}: unknown expectation {', '.join(sorted(unknown))}")
 

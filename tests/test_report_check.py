@@ -117,6 +117,14 @@ class Judgements(unittest.TestCase):
             message = self.fails(report_check.check_expected, report(**{key: value}), expected)
             self.assertIn(f"{key} {value}, expected", message)
 
+    def test_placement_time_just_past_the_budget_fails(self):
+        solves = [solve("width", "OPTIMAL") | {"deterministic_s": 50.0}, solve("order", "OPTIMAL") | {"deterministic_s": 10.0},
+                  solve("route", "OPTIMAL") | {"deterministic_s": 5.0}]
+        report_check.check_expected(report(solves=solves), {"placement_s": 60})
+        solves[1]["deterministic_s"] = 10.01
+        message = self.fails(report_check.check_expected, report(solves=solves), {"placement_s": 60})
+        self.assertIn("placement took 60.01 deterministic s, more than 60", message)
+
     def test_missing_metal1_net_fails(self):
         message = self.fails(report_check.check_expected, report(metal1_nets=["a", "b"]), {"metal1": ["a", "CLK"]})
         self.assertIn("no Metal1 on CLK", message)

@@ -3,3 +3,5 @@
 sites = 19
 sites_without_pairs = 18
 metal1 = ["q0", "q1", "q2", "q3", "CLK"]
+# deterministic seconds of all placement solves at the most
+placement_s = 60
