@@ -31,7 +31,7 @@ The findings are those of the plan's "Design review" document. We rate a finding
      - With one clock pair and D = 0, CLKB rises before CLK falls. mn3 passes the rising CLKB into w4 and mnck, still on, passes it to q1, which is lifted to 0.33 to 0.46 V at tt.
      - high
      - GATE drives a chain of four inverters in the cell. mpck and mnck take the early pair (CLK, CLKB), while the sources of mp3 and mn3 and the w3 and w4 feedback take the late pair (CLKd, CLKBd).
-     - The Iso-DICE cell. Its schematic bench checks the closing edge for both stored values at both corners before layout, and signoff's logic check runs on the extracted cell. Row ``unbuilt:ectal_isodice_1``.
+     - The Iso-DICE cell. Its schematic bench (tests/cases/isodice_sizing, edge deck) keeps q1 within 18 mV of its rail at the closing edge at tt and 17 mV at ss, for both stored values (doc/ectal_isodice_1.md). signoff's logic check waits for the extracted cell, which the generator cannot route yet. Row ``unbuilt:ectal_isodice_1``.
    * - R3
      - q1 of the Iso-DICE latch is dynamic while the latch is closed.
      - Both off isolation devices leak q1 towards w3 and w4, which hold its inverse. A stored 0 is lost within the 1 ms hold and q1 upsets at a few fC.
@@ -101,13 +101,13 @@ The second review filed three cases against the latches, R11 to R13. Our schemat
      - With GATE stopped low after writing 0, the schematic loses the value after 461 us at tt and 36 us at ss, and 4.2 fC on q1 flips it, against 1 ms and 20 fC.
      - high
      - ectal_isodice_1 and both latches of ectal_isodff_1 hold q1 with a C-element keeper from q0 and q2 (mpk1, mpk2, mnk1, mnk2). The floating circuit stays only as a study netlist.
-     - The Iso-DICE schematic testbench before layout, then hold_isodice, qcrit_isodice, hold_isodff and qcrit_isodff after extraction. Not built. Rows ``unbuilt:ectal_isodice_1`` and ``unbuilt:ectal_isodice_q1``.
+     - The Iso-DICE schematic testbench (tests/cases/isodice_sizing) at the chosen widths, keeper pull-up 1.70 um and pull-down 0.93 and 0.94 um. It loses no value in 1 ms at either corner and needs 27.3 fC on q1 at tt and 24.4 fC at ss, while the floating circuit loses a stored 0 after 285 us at tt and 35 us at ss and upsets at 2.5 fC. hold_isodice and qcrit_isodice after extraction, and the flip-flop, are not built. Rows ``unbuilt:ectal_isodice_1`` and ``unbuilt:ectal_isodice_q1``.
    * - R12
      - Q may move at every opening edge with D unchanged.
      - When GATE rises with Q = 1, mpck and mnck turn on while the w3 and w4 feedback still holds the inverse of q1, and q1 falls to 0.57 V before CLKd rises.
      - medium
      - The keeper holds q1 through the overlap. Every hardened cell has an edge bench that holds Q within 0.12 V of its rail after either clock edge at both stored values.
-     - Spec rows edge_dice, edge_isodice and edge_isodff. The DICE schematic runs of doc/ectal_dice_1.md give 0.12 mV at tt and 0.14 mV at ss. The edge benches are not built, so these rows stand under ``ectal:spec`` in signoff/pending.
+     - Spec rows edge_dice, edge_isodice and edge_isodff. The DICE schematic runs of doc/ectal_dice_1.md give 0.12 mV at tt and 0.14 mV at ss, and the Iso-DICE runs of doc/ectal_isodice_1.md give 0.38 mV at tt and 0.33 mV at ss, while q1 itself moves by up to 125 mV at the opening edge. The edge benches are not built, so these rows stand under ``ectal:spec`` in signoff/pending.
    * - R13
      - Neighbouring DICE nodes struck together upset the latch as well.
      - q0 raised at its p-channel drain and q1 lowered at its n-channel drain turn off mn5 and mp3, and q2 and q3 follow. Every neighbour pair upsets at 10 fC for one stored value.
@@ -119,7 +119,7 @@ The second review filed three cases against the latches, R11 to R13. Our schemat
      - A schematic copy with the cut writes both values in 0.31 ns through the keeper and keeps 24.1 fC on q1 (24.7 fC intact), and w3 and w4 struck together still do not upset it.
      - medium
      - None in the design, because we never weaken a design so that a fault gets caught. LVS catches the cut. The strike entry is planted and stays listed with the cut copy's figures.
-     - The two mpck ``[[fault]]`` entries. Not built. Rows ``unbuilt:fault_mpck_cut_lvs`` and ``unbuilt:fault_mpck_cut_strike``.
+     - The two mpck ``[[fault]]`` entries. Not built. Rows ``unbuilt:fault_mpck_cut_lvs`` and ``unbuilt:fault_mpck_cut_strike``. At the chosen widths a schematic copy with the cut keeps 27.0 fC on q1 at tt and 24.1 fC at ss (27.3 and 24.4 intact), and w3 and w4 struck together still do not upset it (doc/ectal_isodice_1.md, The mpck cut).
    * - R15
      - The mpck-cut fault may never be planted.
      - mpk2 and mpck both have q1 as drain, so the placer may give them one junction. A router patch that leaves out mpck's drain then either cuts nothing or cuts the keeper's drain too.

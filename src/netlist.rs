@@ -435,10 +435,12 @@ MP0 Y A VDD VDD sg13_lv_pmos w=1.12u
     #[test]
     fn isodice_joined_diffusions_follow_from_the_stopped_clock() {
         // GATE low: CLKB and CLKd high, CLK and CLKBd low; the keeper joins k1 to q1 holding 1 and k2 holding 0
-        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases");
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let clock = [("GATE", false), ("CLKB", true), ("CLK", false), ("CLKBd", false), ("CLKd", true)];
         let stored = ["q0", "q1", "q2", "q3"];
-        joined_follow_from_the_stopped_clock(&root.join("isodice_uniform.cdl"), &root.join("isodice_uniform.toml"), &clock, &stored);
+        for (cdl, description) in [("cells/ectal_isodice_1.cdl", "cells/ectal_isodice_1.toml"), ("tests/cases/isodice_uniform.cdl", "tests/cases/isodice_uniform.toml")] {
+            joined_follow_from_the_stopped_clock(&root.join(cdl), &root.join(description), &clock, &stored);
+        }
     }
 
     #[test]

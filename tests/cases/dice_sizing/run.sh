@@ -10,9 +10,6 @@ export PDK=ihp-sg13g2
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
 source "$here/../figures.sh"
 
-declare -A model=([tt]=mos_tt [ss]=mos_ss)
-declare -A temperature=([tt]=25 [ss]=125)
-
 rm -rf "$build"
 mkdir -p "$build"
 
@@ -27,32 +24,11 @@ awk '
 # run folders
 runs=()
 for deck in "$here"/*.cir; do
-  name=$(basename "$deck" .cir)
   for corner in tt ss; do
-    run="$build/${name}_$corner"
-    mkdir -p "$run"
-    cp "$deck" "$run/deck.cir"
-    cp "$build/latch.spice" "$run/latch.spice"
-    printf '.lib cornerMOSlv.lib %s\n.temp %s\n' "${model[$corner]}" "${temperature[$corner]}" > "$run/corner.spice"
-    cp "$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit" "$run/.spiceinit"
-    echo "set num_threads=1" >> "$run/.spiceinit"
+    run="$build/$(basename "$deck" .cir)_$corner"
+    run_folder "$run" "$deck" "$build/latch.spice" "$corner"
     runs+=("$run")
   done
 done
 
-# simulations
-printf '%s\n' "${runs[@]}" |
-  xargs -d '\n' -n 1 -P "$(nproc)" sh -c 'cd "$1" && { ngspice -b deck.cir > ngspice.log 2>&1; echo $? > exit_status; }' run
-
-# figures
-status=0
-for run in "${runs[@]}"; do
-  name=$(basename "$run")
-  if [ "$(cat "$run/exit_status" 2>/dev/null)" != 0 ] || grep -qiE 'aborted|timestep too small' "$run/ngspice.log"; then
-    echo "$name: ngspice failed, see $run/ngspice.log" >&2
-    status=1
-    continue
-  fi
-  figures "$name" "$run" || status=1
-done
-exit $status
+simulate basename "${runs[@]}"

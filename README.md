@@ -15,6 +15,7 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 | `make bench-generator` | places and routes the generator's 42-device benchmark, tests/cases/isodice_uniform, and prints its build line; it is no library cell and does not gate CI |
 | `python3 scripts/layout_checks.py` | prints the layout figures of the built cells (node spacing, bent gates, supply links off the rails), the bench `layout` of signoff/ectal.toml |
 | `tests/cases/dice_sizing/run.sh` | the schematic runs that chose the widths of ectal_dice_1 (doc/ectal_dice_1.md) |
+| `tests/cases/isodice_sizing/run.sh` | the schematic runs that chose the widths of ectal_isodice_1 and compare it with the floating circuit of benches/study (doc/ectal_isodice_1.md) |
 
 `make views` copies the LEF files of the last build into lef/, where they are committed.
 
@@ -32,12 +33,13 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | solver/cpsat.py | the shim that solves one CP-SAT model with ortools |
 | template/ectal12t.toml | the template, checked against the kit's rule values at every build |
 | cells/ | CELL.cdl and CELL.toml for every cell |
+| benches/study/ | netlists of the hardening study that are no library cell |
 | scripts/ | the layout bench (KLayout Python), the report check and the LEF check |
 | lef/ | committed LEF views and the site |
 | signoff/ | our sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the layout bench and of our checks |
 | tests/cases/ | our own test inputs, with the layout fixtures in tests/cases/layout and the expected report figures in reports.toml |
 | tests/faults/ | the patches that signoff plants as faults |
-| doc/ | the design-review record |
+| doc/ | the design-review record and the cell pages |
 
 Built files go to build/ (GDS in build/gds, LEF in build/lef, build reports in build/report) and are never committed.
