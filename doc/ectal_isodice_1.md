@@ -148,6 +148,10 @@ ip joins the drain of mp0 to the sources of mp1 and mp2, and in joins the drain 
 
 With D = 0, mn1 is off and in floats while q0 and q2 hold 1. A strike that lowers in below ground turns on mn0 and mn2, whose gates sit at CLK = 0, and they pull q0 and q2 down together. In ectal_isodice_1 the keeper then passes the two-node upset to q1, which gives 29.4 fC at tt. In the floating circuit the isolation devices keep it from q1, and 200 fC does not upset. The in junction is above 24 fC at both corners, so it is no weak point at these widths, but it is the lowest of the junction paths and the layout review should carry it.
 
+## Layout
+
+The cell has no layout yet. `ectal build ectal_isodice_1` proves a least width of 27 sites with and without the sensitive pairs, 12.96 um and 65.32 um2, and finds an order with the twelve shared gate lines of cells/ectal_isodice_1.toml at 27 sites. Routing settled on none of the four orders that the generator tries, two at 27 and two at 28 sites. After 400 rounds of negotiation 159 to 370 pieces stayed contested on each, across almost every net, and the placement took 56.0 deterministic s over 8 solves. The 42-device benchmark at uniform widths fails the same way (signoff/pending, row miss:isodice_uniform_routes), so the layout, the layout bench and the faults of this cell wait for a generator that routes it.
+
 ## The mpck cut
 
 The fault "mpck drain cut from q1" of "Ectal architecture", Faults, is planted in the generator's copy of the netlist. We ran every deck once on a schematic copy with the same cut, `run.sh isodice_mpck_cut`, which puts mpck's drain on the net mpck_drain.
