@@ -171,6 +171,10 @@ impl Solver {
 
     /// Solves and returns the reply only when its status is one of `accept`.
     pub fn solve(&self, model: &Model, limit: f64, accept: &[&str]) -> Result<Reply, String> {
+        // FEASIBLE is a complete answer to a decision question only; an optimisation stopped there is a time-out
+        if !model.objective.is_empty() && accept.contains(&"FEASIBLE") {
+            return Err(format!("{}: an optimisation takes only OPTIMAL", model.name));
+        }
         std::fs::create_dir_all(&self.work).map_err(|e| format!("{}: {e}", self.work.display()))?;
         let path = self.work.join(format!("{}.json", model.name));
         let text = serde_json::to_string(&model.to_json(limit, self.seed)).unwrap();
@@ -271,8 +275,14 @@ pub mod tests {
 
     #[test]
     fn unknown_at_the_limit_fails_named() {
-        let err = solver("unknown").solve(&golomb(8), 0.001, &["OPTIMAL", "FEASIBLE"]).unwrap_err();
+        let err = solver("unknown").solve(&golomb(8), 0.001, &["OPTIMAL"]).unwrap_err();
         assert!(err.contains("status UNKNOWN"), "{err}");
+    }
+
+    #[test]
+    fn an_optimisation_never_takes_feasible() {
+        let err = solver("optimisation").solve(&golomb(4), 10.0, &["OPTIMAL", "FEASIBLE"]).unwrap_err();
+        assert!(err.contains("an optimisation takes only OPTIMAL"), "{err}");
     }
 
     #[test]
