@@ -22,8 +22,13 @@ from layout_checks import Failure  # noqa: E402
 REPORT = "build/report/{cell}.json"
 KEYS = ("cell", "stage", "sites", "sites_without_pairs", "grid_nm", "solves", "nearest_in_model",
         "nearest_as_drawn", "orders_tried", "routed_at_sites", "rounds", "metal1_nets", "metal2_nets", "gds")
-WIDTH_ROLES = ("width", "width without pairs")
-DECISIONS = ("OPTIMAL", "FEASIBLE")
+# Statuses accepted for each role: the widths are optimisations, orders and routes decision questions
+ACCEPTED = {
+    "width": ("OPTIMAL",),
+    "width without pairs": ("OPTIMAL",),
+    "order": ("OPTIMAL", "FEASIBLE"),
+    "route": ("OPTIMAL", "FEASIBLE"),
+}
 
 
 def read_toml(path):
@@ -101,8 +106,9 @@ def check_solves(report):
             model, role, status = solve["model"], solve["role"], solve["status"]
         except (KeyError, TypeError):
             raise Failure(f"{report['cell']}: garbled solve {solve}")
-        accepted = ("OPTIMAL",) if role in WIDTH_ROLES else DECISIONS
-        if status not in accepted:
+        if role not in ACCEPTED:
+            raise Failure(f"{report['cell']}: solve {model} has the unknown role {role}")
+        if status not in ACCEPTED[role]:
             raise Failure(f"{report['cell']}: {role} solve {model} ended {status}")
     roles = [solve["role"] for solve in report["solves"]]
     if report["stage"] in ("placed", "routed") and "width" not in roles:

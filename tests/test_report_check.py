@@ -103,6 +103,10 @@ class Judgements(unittest.TestCase):
         message = self.fails(report_check.check_solves, report(solves=[solve("width", "OPTIMAL"), solve("route", "UNKNOWN")]))
         self.assertIn("ended UNKNOWN", message)
 
+    def test_solve_of_an_unknown_role_fails(self):
+        message = self.fails(report_check.check_solves, report(solves=[solve("width", "OPTIMAL"), solve("share", "OPTIMAL")]))
+        self.assertIn("unknown role share", message)
+
     def test_placed_cell_without_a_width_solve_fails(self):
         self.assertIn("no width solve", self.fails(report_check.check_solves, report(solves=[solve("order", "OPTIMAL")])))
 
