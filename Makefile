@@ -4,8 +4,10 @@ ECTAL := target/release/ectal
 # Cells in the sign-off configuration
 CELLS := ectal_dice_1 ectal_fill_1 ectal_inv_1 ectal_tap
 GDS := $(CELLS:%=build/gds/%.gds)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+VIEWS := $(CELLS:%=build/lib/tt/%.lib) $(CELLS:%=build/lib/ss/%.lib) $(CELLS:%=build/verilog/%.v)
 
-.PHONY: all layouts place layout-check report-check lef-check checks signoff test views bench-generator clean
+.PHONY: all layouts place extracted characterise layout-check report-check lef-check checks signoff test views bench-generator clean
 
 all: signoff
 
@@ -30,6 +32,19 @@ layouts: $(GDS) build/lef/ectal_site.lef
 place: $(ECTAL) $(PYTHON)
 	$(ECTAL) place $(CELLS)
 
+# The netlists that every characterisation run and signoff's own re-simulation read.
+# One call extracts every cell, because signoff's calls share a work folder.
+$(EXTRACTED) &: $(GDS)
+	signoff extract signoff/ectal.toml $(CELLS)
+
+# Liberty of every corner and Verilog, in build/lib and build/verilog, on one pool of ngspice workers
+$(VIEWS) &: $(EXTRACTED) $(ECTAL) benches/views.toml benches/views/session.sp signoff/ectal.limits.toml $(CELLS:%=cells/%.toml)
+	$(ECTAL) views $(CELLS)
+
+extracted: $(EXTRACTED)
+
+characterise: $(VIEWS)
+
 # Stands in for signoff's spec items of the layout bench, which it cannot run yet (signoff/pending)
 layout-check: layouts
 	python3 scripts/layout_checks.py --limits signoff/ectal.limits.toml
@@ -42,7 +57,7 @@ lef-check: layouts
 
 checks: layout-check report-check lef-check
 
-signoff: checks
+signoff: checks characterise
 	signoff run signoff/ectal.toml
 
 test: $(PYTHON)
@@ -53,9 +68,13 @@ test: $(PYTHON)
 bench-generator: $(ECTAL) $(PYTHON)
 	$(ECTAL) build --from tests/cases isodice_uniform
 
-# Renew the committed LEF views from the last build
-views: layouts
+# Renew the committed views from the last build
+views: layouts characterise
 	cp build/lef/ectal_site.lef $(CELLS:%=build/lef/%.lef) lef/
+	mkdir -p lib/tt lib/ss verilog
+	cp $(CELLS:%=build/lib/tt/%.lib) lib/tt/
+	cp $(CELLS:%=build/lib/ss/%.lib) lib/ss/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
 
 clean:
 	rm -rf build target .venv

@@ -2,13 +2,16 @@ mod cell;
 mod devices;
 mod dims;
 mod geom;
+mod liberty;
 mod netlist;
 mod place;
 mod report;
 mod route;
 mod rules;
 mod solver;
+mod spice;
 mod template;
+mod views;
 mod writers;
 
 use netlist::{CellFile, Netlist};
@@ -16,7 +19,7 @@ use place::Nearest;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: ectal build [--from DIR] [CELL ...] | ectal place [--from DIR] CELL ... | ectal template";
+const USAGE: &str = "usage: ectal build [--from DIR] [CELL ...] | ectal place [--from DIR] CELL ... | ectal views CELL ... | ectal template";
 
 struct Project {
     root: PathBuf,
@@ -77,6 +80,67 @@ impl Project {
         let (netlist, description, solver) = self.inputs(name)?;
         let built = cell::place_only(netlist, &description, &self.template, &self.dims, &solver)?;
         self.finish(&built, None, start)
+    }
+
+    /// Liberty at every corner and Verilog for each cell, from its extracted netlist
+    fn views(&self, names: &[String]) -> Result<(), String> {
+        let start = std::time::Instant::now();
+        let root = &self.root;
+        let library = views::Library::load(&root.join("benches/views.toml"))?;
+        let corners = spice::corners(&root.join("signoff/ectal.limits.toml"))?;
+        let template_path = root.join("benches/views/session.sp");
+        let template = std::fs::read_to_string(&template_path).map_err(|e| format!("{}: {e}", template_path.display()))?;
+        let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").map_err(|_| "PDK_ROOT is not set".to_string())?);
+        let spiceinit = spice::spiceinit(&pdk_root)?;
+        let mut benches = Vec::new();
+        for name in names {
+            for corner in &corners {
+                benches.push(views::bench(root, name, corner, &library, &template, &spiceinit, &pdk_root)?);
+            }
+        }
+        let mut jobs: Vec<Box<dyn FnOnce() -> Result<views::Found, String> + Send + '_>> = Vec::new();
+        for bench in &benches {
+            for job in bench.jobs() {
+                jobs.push(Box::new(move || bench.run(job)));
+            }
+        }
+        let workers = spice::workers();
+        let count = jobs.len();
+        let results = spice::pool(jobs, workers);
+        let mut found = Vec::new();
+        let mut failures = Vec::new();
+        for result in results {
+            match result {
+                Ok(f) => {
+                    println!("{} at {}: {}, {} runs in {:.1} s", f.cell, f.corner, f.job, f.runs, f.seconds);
+                    found.push(f);
+                }
+                Err(e) => failures.push(e),
+            }
+        }
+        if !failures.is_empty() {
+            return Err(failures.join("\n"));
+        }
+        let runs: usize = found.iter().map(|f| f.runs).sum();
+        let seconds: f64 = found.iter().map(|f| f.seconds).sum();
+        let assembled = views::assemble(found)?;
+        for bench in benches.iter() {
+            let key = (bench.cell.name.clone(), bench.corner.name.clone());
+            let cell_views = assembled.get(&key).cloned().unwrap_or_default();
+            let text = liberty::liberty(&bench.cell, &bench.corner, &cell_views, &library);
+            write(&root.join(format!("build/lib/{}/{}.lib", bench.corner.name, bench.cell.name)), &text)?;
+            if bench.corner.name == corners[0].name {
+                write(&root.join(format!("build/verilog/{}.v", bench.cell.name)), &liberty::verilog(&bench.cell, &cell_views, &library))?;
+            }
+        }
+        println!(
+            "views of {} cells at {} corners: {count} jobs, {runs} runs, {seconds:.0} s of runs ({:.2} s a run) on {workers} workers, {:.0} s of wall time",
+            names.len(),
+            corners.len(),
+            seconds / runs.max(1) as f64,
+            start.elapsed().as_secs_f64()
+        );
+        Ok(())
     }
 
     fn finish(&self, built: &cell::Built, gds: Option<(&str, &str)>, start: std::time::Instant) -> Result<(), String> {
@@ -152,6 +216,7 @@ fn run(args: &[String]) -> Result<(), String> {
             );
             Ok(())
         }
+        Some("views") if args.len() > 1 => project.views(&args[1..]),
         Some(command @ ("build" | "place")) => {
             let names = if args.len() > 1 { args[1..].to_vec() } else if command == "build" { project.cells()? } else { Vec::new() };
             if names.is_empty() {

@@ -233,6 +233,20 @@ pub struct CellFile {
     /// Gate lines that an n-channel and a p-channel finger must share for the cell to route
     #[serde(default)]
     pub shared_lines: Option<usize>,
+    /// Each output of a combinational cell and its function, such as Y = "!A"
+    #[serde(default)]
+    pub function: BTreeMap<String, String>,
+    /// The pins of a positive-level latch
+    #[serde(default)]
+    pub latch: Option<LatchPins>,
+}
+
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LatchPins {
+    pub data: String,
+    pub enable: String,
+    pub output: String,
 }
 
 impl CellFile {

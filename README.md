@@ -7,6 +7,7 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 | command | what it does |
 |---|---|
 | `make` | builds every view of the cells in the Makefile's CELLS, which are those of signoff/ectal.toml, one make job a cell (`make -j` builds them side by side), runs our own checks of the built cells (`make checks`), and then `signoff run signoff/ectal.toml` |
+| `make characterise` | has signoff extract every built cell (build/extracted), then characterises them at the corners of the specification into build/lib/CORNER/CELL.lib and build/verilog/CELL.v, on one ngspice worker a core |
 | `make checks` | `make layout-check`, `make report-check` and `make lef-check`, which judge the built cells before sign-off and fail on their own |
 | `make layout-check` | judges the layout figures against the layout rows of the specification, in place of signoff's spec items that it cannot run yet (signoff/pending) |
 | `make report-check` | judges each cell's build report (build/report/CELL.json) against its GDS, the layout bench and the figures of tests/cases/reports.toml |
@@ -17,7 +18,7 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 | `tests/cases/dice_sizing/run.sh` | the schematic runs that chose the widths of ectal_dice_1 (doc/ectal_dice_1.md) |
 | `tests/cases/isodice_sizing/run.sh` | the schematic runs that chose the widths of ectal_isodice_1 and compare it with the floating circuit of benches/study (doc/ectal_isodice_1.md) |
 
-`make views` copies the LEF files of the last build into lef/, where they are committed.
+`make views` copies the LEF, Liberty and Verilog files of the last build into lef/, lib/ and verilog/, where they are committed. signoff compares the committed views with the rebuilt ones.
 
 ## Tools
 
@@ -29,17 +30,21 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 | path | contents |
 |---|---|
-| src/ | the Rust core and its `ectal` command (`ectal build [--from DIR] [CELL ...]`, `ectal place [--from DIR] CELL ...` for a placement alone, `ectal template`) |
+| src/ | the Rust core and its `ectal` command (`ectal build [--from DIR] [CELL ...]`, `ectal place [--from DIR] CELL ...` for a placement alone, `ectal views CELL ...` for the Liberty and Verilog views, `ectal template`) |
 | solver/cpsat.py | the shim that solves one CP-SAT model with ortools |
 | template/ectal12t.toml | the template, checked against the kit's rule values at every build |
 | cells/ | CELL.cdl and CELL.toml for every cell |
+| benches/views.toml | the index values of every Liberty table, the stated index of the Verilog delays, and the settings of the characterisation runs |
+| benches/views/ | the deck of a characterisation session |
 | benches/study/ | netlists of the hardening study that are no library cell |
 | scripts/ | the layout bench (KLayout Python), the report check and the LEF check |
 | lef/ | committed LEF views and the site |
+| lib/tt/, lib/ss/ | committed Liberty views, one library a cell and corner |
+| verilog/ | committed Verilog models |
 | signoff/ | our sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the layout bench and of our checks |
 | tests/cases/ | our own test inputs, with the layout fixtures in tests/cases/layout and the expected report figures in reports.toml |
 | tests/faults/ | the patches that signoff plants as faults |
 | doc/ | the design-review record and the cell pages |
 
-Built files go to build/ (GDS in build/gds, LEF in build/lef, build reports in build/report) and are never committed.
+Built files go to build/ (GDS in build/gds, LEF in build/lef, build reports in build/report, extracted netlists in build/extracted, Liberty and Verilog in build/lib and build/verilog, characterisation sessions in build/views/runs) and are never committed.
