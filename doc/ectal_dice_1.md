@@ -152,6 +152,25 @@ The layout bench (scripts/layout_checks.py) extracts the GDS with KLayout on the
 
 The figures come from the same build and `make checks`, and `make report-check` checks on every build that the bench and the drawn figure agree within the 5 nm grid. The generator refuses a cell whose drawn figure falls below sensitive_spacing before it routes, naming the pair. The bench also counts no bent gate and no supply metal that joins device terminals off the rails.
 
+## Timing and power
+
+`make characterise` simulates the netlist that `signoff extract` writes from the layout, at tt and ss, and writes lib/tt/ectal_dice_1.lib, lib/ss/ectal_dice_1.lib and verilog/ectal_dice_1.v. Delay is taken at 50% and slew from 20% to 80% of a straight ramp. Setup is the least gap from D to the falling GATE at which Q still crosses half the swing within 110% of its delay with a wide gap and ends within 10% of the rail. Hold is the least gap after the falling GATE at which Q moves by less than 10% of the swing. The pulse width is the least high pulse of GATE that stores either value by the setup's rule. Each is bisected to 1 ps. Energy is that of the supply over each edge's window, less the leakage and the load's C V^2 where Q rises. In the sign-off run of the same commit, signoff's arcs check simulated each kind of table again at one point, and all 60 of its items passed.
+
+The table gives the entries at the smallest index, 20 ps of input slew and 1 fF on Q, from `make characterise` at commit b4e0485. Beside them stand the kit's tt entries of sg13g2_dlhq_1 at its smallest index, 18.6 ps and 1 fF. Constraint entries are at 20 ps on both pins.
+
+| figure | ectal_dice_1 tt | ectal_dice_1 ss | sg13g2_dlhq_1 tt |
+|---|---|---|---|
+| area (um2) | 45.96 | 45.96 | 30.84 |
+| D to Q, rise and fall (ps) | 309, 463 | 403, 593 | 176, 156 |
+| GATE to Q, rise and fall (ps) | 465, 479 | 608, 618 | 151, 161 |
+| setup of D rising and falling (ps) | 63, 257 | 89, 330 | 103, 46 |
+| hold of D rising and falling (ps) | -28, -246 | -42, -316 | -95, -37 |
+| least GATE pulse (ps) | 277 | 363 | 80 |
+| energy of Q from D, rise and fall (fJ) | 24.2, 25.8 | 24.1, 26.0 | 14.4, 15.2 |
+| mean leakage (pW) | 211 | 1221 | 369 |
+
+The DICE is two to three times slower than the kit's latch. Its writing path is two 0.30 um devices in series into q0 and q2, which then turn q1 and q3, and Q follows q1 through two inverters, so a falling D needs 257 ps of setup at tt. We chose the widths for critical charge and area (Widths), and the timing is what those widths give.
+
 ## Known weakness
 
 The nearest pair stands at exactly sensitive_spacing, because the gate centres move as far left as the spacings allow. The specification's 2.0 um is met with no margin.
