@@ -2,7 +2,7 @@
 PYTHON := .venv/bin/python
 ECTAL := target/release/ectal
 # Cells in the sign-off configuration
-CELLS := ectal_dice_1 ectal_fill_1 ectal_inv_1 ectal_tap
+CELLS := ectal_buf_2 ectal_dice_1 ectal_fill_1 ectal_inv_1 ectal_tap
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 VIEWS := $(CELLS:%=build/lib/tt/%.lib) $(CELLS:%=build/lib/ss/%.lib) $(CELLS:%=build/verilog/%.v)
