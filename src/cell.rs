@@ -315,6 +315,16 @@ pub mod tests {
         let built = finish(netlist, &cell, placement, &k.template, &k.dims, &solver("cross")).unwrap();
         let nets = metal2_nets(&built);
         assert!(nets.iter().any(|n| n == "P" || n == "Q"), "Metal2 carries {nets:?}");
+        // and each pin keeps one landing with its Metal2 column free of other nets to an edge
+        let (half, space, height) = (k.dims.m2_width / 2, k.dims.m2_space, k.template.height);
+        let free = |net: &str, column: Rect| built.shapes.on("metal2_drw").all(|(r, n)| n.as_deref() == Some(net) || !crate::geom::too_close(r, &column, space));
+        for pin in built.netlist.signal_ports() {
+            let access = &built.routed.as_ref().unwrap().access;
+            let escapes = access.iter().filter(|(net, _, _)| *net == pin).any(|&(_, x, y)| {
+                free(&pin, Rect::new(x - half, y, x + half, height)) || free(&pin, Rect::new(x - half, 0, x + half, y))
+            });
+            assert!(escapes, "pin {pin} has no landing with a Metal2 way out among {access:?}");
+        }
     }
 
     #[test]

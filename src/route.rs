@@ -49,6 +49,14 @@ enum Kind {
     PolyJoin(usize, usize),
     /// A landing for the block router's Via1 on a pin
     Access,
+    /// A landing with Metal2 kept free from it to the cell's top or bottom edge
+    Escape,
+}
+
+impl Kind {
+    fn is_access(&self) -> bool {
+        matches!(self, Kind::Access | Kind::Escape)
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -120,6 +128,7 @@ struct Grid {
     ys: Vec<i64>,
     m2: Vec<i64>,
     site: i64,
+    height: i64,
 }
 
 impl Grid {
@@ -138,7 +147,7 @@ impl Grid {
                 xs.insert(x / dims.grid * dims.grid);
             }
         }
-        Grid { xs: xs.into_iter().collect(), ys: template.m1_tracks.clone(), m2, site: template.site_width }
+        Grid { xs: xs.into_iter().collect(), ys: template.m1_tracks.clone(), m2, site: template.site_width, height: template.height }
     }
 
     fn x(&self, x: i64) -> usize {
@@ -269,7 +278,7 @@ pub fn route(
         let (mut m, var, edges) = model(name, net, &pieces, &open, &terminals, &ports)?;
         let mine: Vec<usize> = (0..terminals.len()).filter(|&t| &terminals[t].net == net).collect();
         let mut demands: BTreeMap<Node, i64> = mine[1..].iter().map(|&t| (Node::Terminal(t), 1)).collect();
-        for &e in trees[n].iter().filter(|&&e| pieces[e].kind == Kind::Access) {
+        for &e in trees[n].iter().filter(|&&e| pieces[e].kind.is_access()) {
             *demands.entry(pieces[e].ends[0]).or_insert(0) += 1;
         }
         hint_tree(&mut m, &var, &edges, &trees[n], Node::Terminal(mine[0]), &demands);
@@ -553,19 +562,27 @@ fn candidates(
     gate_pads(&mut pieces, devices, grid, width, dims);
     poly_joins(&mut pieces, devices, grid, dims);
     // pin access points
+    // OpenROAD's router finds no access to a pin whose vias are boxed in by the cell's own Metal2,
+    // so a pin also needs one landing with Metal2 kept free to the cell's top or bottom edge.
     for &x in &grid.m2 {
         for (k, &y) in ys.iter().enumerate() {
-            pieces.push(Piece {
-                kind: Kind::Access,
-                ends: vec![Node::M1(grid.x(x), k)],
-                drawn: vec![(Layer::Metal1, Rect::centred(x, y, via_m1.0, via_m1.1))],
-                reserved: vec![
+            let half = dims.m2_width / 2;
+            let ways = [None, Some(Rect::new(x - half, y, x + half, grid.height)), Some(Rect::new(x - half, 0, x + half, y))];
+            for way in ways {
+                let mut reserved = vec![
                     (Layer::Via1, Rect::centred(x, y, dims.via, dims.via)),
                     (Layer::Metal2, Rect::centred(x, y, via_m2.0, via_m2.1)),
-                ],
-                cost: 1,
-                nets: ports.to_vec(),
-            });
+                ];
+                reserved.extend(way.map(|r| (Layer::Metal2, r)));
+                pieces.push(Piece {
+                    kind: if way.is_some() { Kind::Escape } else { Kind::Access },
+                    ends: vec![Node::M1(grid.x(x), k)],
+                    drawn: vec![(Layer::Metal1, Rect::centred(x, y, via_m1.0, via_m1.1))],
+                    reserved,
+                    cost: 1,
+                    nets: ports.to_vec(),
+                });
+            }
         }
     }
 
@@ -735,7 +752,7 @@ fn model(
     if mine.is_empty() {
         return Err(format!("{name}: net {net} has no terminal"));
     }
-    let access: Vec<usize> = var.keys().copied().filter(|&e| pieces[e].kind == Kind::Access).collect();
+    let access: Vec<usize> = var.keys().copied().filter(|&e| pieces[e].kind.is_access()).collect();
     let is_port = ports.iter().any(|p| p == net);
     if is_port {
         let lits: Vec<(usize, i64)> = access.iter().map(|e| (var[e], 1)).collect();
@@ -743,6 +760,19 @@ fn model(
             return Err(format!("{name}: pin {net} has fewer than two possible access points"));
         }
         m.linear(&lits, 2, lits.len() as i64, &[]);
+        let escapes: Vec<(usize, i64)> = access.iter().filter(|&&e| pieces[e].kind == Kind::Escape).map(|e| (var[e], 1)).collect();
+        if escapes.is_empty() {
+            return Err(format!("{name}: pin {net} has no access point with a Metal2 way out"));
+        }
+        m.linear(&escapes, 1, escapes.len() as i64, &[]);
+        // one landing a place
+        let mut places: BTreeMap<Node, Vec<Lit>> = BTreeMap::new();
+        for &e in &access {
+            places.entry(pieces[e].ends[0]).or_default().push(Lit::Pos(var[&e]));
+        }
+        for lits in places.values().filter(|l| l.len() > 1) {
+            m.at_most_one(lits);
+        }
     } else {
         for e in &access {
             m.clause(&[Lit::Neg(var[e])]);
@@ -858,7 +888,7 @@ fn grow(
         }
     }
     if ports.iter().any(|p| p == net) {
-        for e in (0..pieces.len()).filter(|&e| open[e] && pieces[e].kind == Kind::Access) {
+        for e in (0..pieces.len()).filter(|&e| open[e] && pieces[e].kind.is_access()) {
             links.entry(pieces[e].ends[0]).or_default().push((Node::Access(e), cost(e), Some(e)));
         }
     }
@@ -932,10 +962,12 @@ fn grow(
         }
     }
     if ports.iter().any(|p| p == net) {
-        for _ in 0..2 {
-            extend(&mut tree, &mut chosen, &mut pad_of, &|n| matches!(n, Node::Access(_)))
-                .ok_or_else(|| format!("pin {net} reaches too few access points"))?;
-        }
+        let escape = |n: Node| matches!(n, Node::Access(e) if pieces[e].kind == Kind::Escape);
+        let first = extend(&mut tree, &mut chosen, &mut pad_of, &escape)
+            .ok_or_else(|| format!("pin {net} reaches no access point with a Metal2 way out"))?;
+        let Node::Access(first) = first else { unreachable!() };
+        let elsewhere = |n: Node| matches!(n, Node::Access(e) if pieces[e].ends[0] != pieces[first].ends[0]);
+        extend(&mut tree, &mut chosen, &mut pad_of, &elsewhere).ok_or_else(|| format!("pin {net} reaches too few access points"))?;
     }
     Ok(chosen)
 }
@@ -990,7 +1022,7 @@ fn decode(pieces: &[Piece], taken: &[(usize, String)]) -> (Vec<(Layer, Rect, Str
         for (layer, rect) in &piece.drawn {
             shapes.push((*layer, *rect, net.clone()));
         }
-        if piece.kind == Kind::Access {
+        if piece.kind.is_access() {
             if let Some((_, r)) = piece.drawn.first() {
                 access.push((net.clone(), (r.x0 + r.x1) / 2, (r.y0 + r.y1) / 2));
             }
@@ -1020,6 +1052,32 @@ mod tests {
 
     fn metal(layer: Layer, x0: i64, y0: i64, x1: i64, y1: i64, net: &str) -> (Layer, Rect, String) {
         (layer, Rect::new(x0, y0, x1, y1), net.to_string())
+    }
+
+    /// A pin with a terminal at M1 node (0, 0) and landings of the given kinds at nodes (0, k).
+    fn pin_model(kinds: &[Kind]) -> Result<Model, String> {
+        let landing = |k: usize, kind: &Kind| Piece {
+            kind: kind.clone(),
+            ends: vec![Node::M1(0, k)],
+            drawn: Vec::new(),
+            reserved: Vec::new(),
+            cost: 1,
+            nets: vec!["A".into()],
+        };
+        let wire = |k: usize| Piece { kind: Kind::Wire, ends: vec![Node::M1(0, k), Node::M1(0, k + 1)], ..landing(k, &Kind::Wire) };
+        let mut pieces: Vec<Piece> = (0..kinds.len()).map(wire).collect();
+        pieces.extend(kinds.iter().enumerate().map(|(k, kind)| landing(k + 1, kind)));
+        let terminals = vec![Terminal { net: "A".into(), nodes: vec![(0, 0)], gate: None, x: 0 }];
+        let open = vec![true; pieces.len()];
+        model("pins", "A", &pieces, &open, &terminals, &["A".to_string()]).map(|(m, _, _)| m)
+    }
+
+    #[test]
+    fn a_pin_needs_one_landing_with_a_metal2_way_out() {
+        assert!(pin_model(&[Kind::Access, Kind::Escape]).is_ok());
+        assert!(pin_model(&[Kind::Escape, Kind::Escape]).is_ok());
+        assert!(pin_model(&[Kind::Access, Kind::Access]).unwrap_err().contains("no access point with a Metal2 way out"));
+        assert!(pin_model(&[Kind::Escape]).unwrap_err().contains("fewer than two"));
     }
 
     #[test]

@@ -6,10 +6,10 @@ module ectal_dice_1 (D, GATE, Q);
   output reg Q;
   always @* if (GATE) Q = D;
   specify
-    (D => Q) = (0.380503, 0.543002);
-    (posedge GATE => (Q +: D)) = (0.541124, 0.560342);
-    $setuphold(negedge GATE, posedge D, 0.052000, -0.026320);
-    $setuphold(negedge GATE, negedge D, 0.267836, -0.258594);
-    $width(posedge GATE, 0.298607);
+    (D => Q) = (0.380384, 0.603078);
+    (posedge GATE => (Q +: D)) = (0.548926, 0.641393);
+    $setuphold(negedge GATE, posedge D, 0.032203, -0.024891);
+    $setuphold(negedge GATE, negedge D, 0.294156, -0.272695);
+    $width(posedge GATE, 0.326378);
   endspecify
 endmodule
