@@ -132,9 +132,11 @@ These solves come from the build line of `ectal build ectal_dice_1` in a run of 
 | n-channel row width without the pairs | OPTIMAL | 729 | 640 | 0.39 |
 | p-channel row width without the pairs | OPTIMAL | 729 | 640 | 0.23 |
 | order at 19 sites with nine shared lines | OPTIMAL | 586 | 15746 | 0.52 |
-| routing, each of 12 nets | OPTIMAL | 124 to 826 | 124 to 736 | 0.0015 at most |
+| routing, each of 12 nets | OPTIMAL | 76 to 670 | 81 to 604 | 0.0012 at most |
 
-Placement took 46.7 deterministic s in all. The routing negotiation settled after 23 rounds on the first order, and the whole build took 83 s of wall time with one solver worker.
+Placement took 46.7 deterministic s in all. The routing negotiation settled after 199 rounds on the first order, and the whole build took 88 s of wall time with one solver worker.
+
+Each pin keeps one landing for the block router's Via1 whose Metal2 column is free of other nets up to the cell's top or bottom edge. OpenROAD's router found no access to D in the routed block until then, because the cell's own Metal2 boxed in both landings of D above and below.
 
 Positions shared by both rows are what let the cell route. A shared gate line has one poly line across both rows, and its contact can sit on any track between them. A position of two other gate nets has two lines broken between the rows, one above the other. In the order that the earlier tie-break solves returned, each of the four lines that shared no gate net stood at the x of a line of the other row, and that order routed. Where lone lines of the two rows stand a few tens of nm apart, their contacts compete for the same few tracks. A working copy that asked the same question over the two row circuits, with lone lines free, found nine shared lines in 15.4 deterministic s, and none of its four orders at 19 and 20 sites routed.
 
@@ -154,22 +156,22 @@ The figures come from the same build and `make checks`, and `make report-check` 
 
 ## Timing and power
 
-`make characterise` simulates the netlist that `signoff extract` writes from the layout, at tt and ss, and writes lib/tt/ectal_dice_1.lib, lib/ss/ectal_dice_1.lib and verilog/ectal_dice_1.v. Delay is taken at 50% and slew from 20% to 80% of a straight ramp. Setup is the least gap from D to the falling GATE at which Q still crosses half the swing within 110% of its delay with a wide gap and ends within 10% of the rail. Hold is the least gap after the falling GATE at which Q moves by less than 10% of the swing. The pulse width is the least high pulse of GATE that stores either value by the setup's rule. Each is bisected to 1 ps. Energy is that of the supply over each edge's window, less the leakage and the load's C V^2 where Q rises. In the sign-off run of the same commit, signoff's arcs check simulated each kind of table again at one point, and all 60 of its items passed.
+`make characterise` simulates the netlist that `signoff extract` writes from the layout, at tt and ss, and writes lib/tt/ectal_dice_1.lib, lib/ss/ectal_dice_1.lib and verilog/ectal_dice_1.v. Delay is taken at 50% and slew from 20% to 80% of a straight ramp. Setup is the least gap from D to the falling GATE at which Q still crosses half the swing within 110% of its delay with a wide gap and ends within 10% of the rail. Hold is the least gap after the falling GATE at which Q moves by less than 10% of the swing. The pulse width is the least high pulse of GATE that stores either value by the setup's rule. Each is bisected to 1 ps. Energy is that of the supply over each edge's window, less the leakage and the load's C V^2 where Q rises. In the sign-off run of the same commit, signoff's arcs check simulated each kind of table again at one point, and all of its items passed.
 
-The table gives the entries at the smallest index, 20 ps of input slew and 1 fF on Q, from `make characterise` at commit b4e0485. Beside them stand the kit's tt entries of sg13g2_dlhq_1 at its smallest index, 18.6 ps and 1 fF. Constraint entries are at 20 ps on both pins.
+The table gives the entries at the smallest index, 20 ps of input slew and 1 fF on Q, from `make characterise` at commit d2bef9a. Beside them stand the kit's tt entries of sg13g2_dlhq_1 at its smallest index, 18.6 ps and 1 fF. Constraint entries are at 20 ps on both pins.
 
 | figure | ectal_dice_1 tt | ectal_dice_1 ss | sg13g2_dlhq_1 tt |
 |---|---|---|---|
 | area (um2) | 45.96 | 45.96 | 30.84 |
-| D to Q, rise and fall (ps) | 309, 463 | 403, 593 | 176, 156 |
-| GATE to Q, rise and fall (ps) | 465, 479 | 608, 618 | 151, 161 |
-| setup of D rising and falling (ps) | 63, 257 | 89, 330 | 103, 46 |
-| hold of D rising and falling (ps) | -28, -246 | -42, -316 | -95, -37 |
-| least GATE pulse (ps) | 277 | 363 | 80 |
-| energy of Q from D, rise and fall (fJ) | 24.2, 25.8 | 24.1, 26.0 | 14.4, 15.2 |
-| mean leakage (pW) | 211 | 1221 | 369 |
+| D to Q, rise and fall (ps) | 308, 523 | 402, 669 | 176, 156 |
+| GATE to Q, rise and fall (ps) | 473, 559 | 618, 717 | 151, 161 |
+| setup of D rising and falling (ps) | 33, 285 | 49, 366 | 103, 46 |
+| hold of D rising and falling (ps) | -25, -263 | -38, -339 | -95, -37 |
+| least GATE pulse (ps) | 310 | 399 | 80 |
+| energy of Q from D, rise and fall (fJ) | 26.7, 28.1 | 26.7, 28.2 | 14.4, 15.2 |
+| mean leakage (pW) | 211 | 1222 | 369 |
 
-The DICE is two to three times slower than the kit's latch. Its writing path is two 0.30 um devices in series into q0 and q2, which then turn q1 and q3, and Q follows q1 through two inverters, so a falling D needs 257 ps of setup at tt. We chose the widths for critical charge and area (Widths), and the timing is what those widths give.
+The DICE is two to three times slower than the kit's latch. Its writing path is two 0.30 um devices in series into q0 and q2, which then turn q1 and q3, and Q follows q1 through two inverters, so a falling D needs 285 ps of setup at tt. We chose the widths for critical charge and area (Widths), and the timing is what those widths give.
 
 ## Known weakness
 
