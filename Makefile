@@ -6,8 +6,10 @@ CELLS := ectal_buf_2 ectal_dice_1 ectal_fill_1 ectal_inv_1 ectal_tap
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 VIEWS := $(CELLS:%=build/lib/tt/%.lib) $(CELLS:%=build/lib/ss/%.lib) $(CELLS:%=build/verilog/%.v)
+PLATFORM := build/platform/ectal
+BLOCK_RESULTS := build/block/work/results/ectal/ectal_demo/base
 
-.PHONY: all layouts place extracted characterise layout-check report-check lef-check checks signoff test views bench-generator clean
+.PHONY: all layouts place extracted characterise block block-timing shuttle layout-check report-check lef-check checks signoff test views bench-generator clean
 
 all: signoff
 
@@ -45,6 +47,27 @@ extracted: $(EXTRACTED)
 
 characterise: $(VIEWS)
 
+# Our OpenROAD-flow-scripts platform, from the committed views and the built GDS
+$(PLATFORM)/config.mk: scripts/make_platform.py template/ectal12t.toml lef/ectal_site.lef $(GDS) $(CELLS:%=lef/%.lef) $(CELLS:%=lib/tt/%.lib) $(CELLS:%=lib/ss/%.lib)
+	python3 scripts/make_platform.py --out $(PLATFORM) $(CELLS)
+
+# The demonstration block, placed and routed from scratch to its final GDS and database
+build/block/6_final.gds build/block/6_final.odb &: $(PLATFORM)/config.mk block/ectal_demo.v block/constraint.sdc block/config.mk
+	rm -rf build/block/work
+	mkdir -p build/block
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/work ECTAL_ROOT=$(CURDIR) > build/block/flow.log 2>&1 || (tail -40 build/block/flow.log; exit 1)
+	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.odb build/block/
+
+block: build/block/6_final.gds
+
+# OpenSTA's setup and hold at every endpoint of the routed block, at tt and ss
+block-timing: build/block/6_final.gds
+	BLOCK_RESULTS=$(BLOCK_RESULTS) PLATFORM_DIR=$(PLATFORM) openroad -no_init -exit block/timing.tcl
+
+# The kit's fill and its DRC with density rules on the routed block, in a new folder under build/shuttle
+shuttle: build/block/6_final.gds
+	python3 scripts/shuttle.py build/block/6_final.gds $(SHUTTLE_FLAGS)
+
 # Stands in for signoff's spec items of the layout bench, which it cannot run yet (signoff/pending)
 layout-check: layouts
 	python3 scripts/layout_checks.py --limits signoff/ectal.limits.toml
@@ -57,7 +80,7 @@ lef-check: layouts
 
 checks: layout-check report-check lef-check
 
-signoff: checks characterise
+signoff: checks characterise block
 	signoff run signoff/ectal.toml
 
 test: $(PYTHON)

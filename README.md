@@ -6,8 +6,11 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 
 | command | what it does |
 |---|---|
-| `make` | builds every view of the cells in the Makefile's CELLS, which are those of signoff/ectal.toml, one make job a cell (`make -j` builds them side by side), runs our own checks of the built cells (`make checks`), and then `signoff run signoff/ectal.toml` |
+| `make` | builds every view of the cells in the Makefile's CELLS, which are those of signoff/ectal.toml, one make job a cell (`make -j` builds them side by side), runs our own checks of the built cells (`make checks`), builds the block, and then runs `signoff run signoff/ectal.toml` |
 | `make characterise` | has signoff extract every built cell (build/extracted), then characterises them at the corners of the specification into build/lib/CORNER/CELL.lib and build/verilog/CELL.v, on one ngspice worker a core |
+| `make block` | writes our OpenROAD-flow-scripts platform to build/platform/ectal and places and routes the demonstration block (doc/block.md) into build/block |
+| `make block-timing` | prints OpenSTA's setup and hold at every endpoint of the routed block, at tt and ss |
+| `make shuttle` | adds the kit's fill to the routed block and runs the kit's DRC with its density rules, in a new folder under build/shuttle; `SHUTTLE_FLAGS="--report doc/shuttle.md"` writes the report |
 | `make checks` | `make layout-check`, `make report-check` and `make lef-check`, which judge the built cells before sign-off and fail on their own |
 | `make layout-check` | judges the layout figures against the layout rows of the specification, in place of signoff's spec items that it cannot run yet (signoff/pending) |
 | `make report-check` | judges each cell's build report (build/report/CELL.json) against its GDS, the layout bench and the figures of tests/cases/reports.toml |
@@ -22,7 +25,7 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 
 ## Tools
 
-The build needs Rust (cargo), Python 3 with venv and the klayout module, OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, with the KLayout, Magic, Netgen and ngspice that it calls. The Makefile makes the virtual environment `.venv` with the pinned ortools of `solver/requirements.txt`.
+The build needs Rust (cargo), Python 3 with venv and the klayout module, OpenROAD, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, with the KLayout, Magic, Netgen and ngspice that it calls. The Makefile makes the virtual environment `.venv` with the pinned ortools of `solver/requirements.txt`.
 
 Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fails stands in signoff/pending, which lists what is not met or not built yet.
 
@@ -37,7 +40,8 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | benches/views.toml | the index values of every Liberty table, the stated index of the Verilog delays, and the settings of the characterisation runs |
 | benches/views/ | the deck of a characterisation session |
 | benches/study/ | netlists of the hardening study that are no library cell |
-| scripts/ | the layout bench (KLayout Python), the report check and the LEF check |
+| scripts/ | the layout bench (KLayout Python), the report check, the LEF check, the platform generator and the shuttle check |
+| block/ | the demonstration block's netlist, constraints, flow configuration and timing script |
 | lef/ | committed LEF views and the site |
 | lib/tt/, lib/ss/ | committed Liberty views, one library a cell and corner |
 | verilog/ | committed Verilog models |
@@ -47,4 +51,4 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 | tests/faults/ | the patches that signoff plants as faults |
 | doc/ | the design-review record and the cell pages |
 
-Built files go to build/ (GDS in build/gds, LEF in build/lef, build reports in build/report, extracted netlists in build/extracted, Liberty and Verilog in build/lib and build/verilog, characterisation sessions in build/views/runs) and are never committed.
+Built files go to build/ (GDS in build/gds, LEF in build/lef, build reports in build/report, extracted netlists in build/extracted, Liberty and Verilog in build/lib and build/verilog, characterisation sessions in build/views/runs, the platform and the block in build/platform and build/block, shuttle runs in build/shuttle) and are never committed.
