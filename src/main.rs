@@ -2,6 +2,7 @@ mod cell;
 mod devices;
 mod dims;
 mod geom;
+mod harden;
 mod liberty;
 mod netlist;
 mod place;
@@ -19,7 +20,7 @@ use place::Nearest;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: ectal build [--from DIR] [CELL ...] | ectal place [--from DIR] CELL ... | ectal views CELL ... | ectal template";
+const USAGE: &str = "usage: ectal build [--from DIR] [CELL ...] | ectal place [--from DIR] CELL ... | ectal views CELL ... | ectal bench seu|pair|hold|edge|second CELL [NODE ... CHARGE ... | NODE VALUE] | ectal template";
 
 struct Project {
     root: PathBuf,
@@ -192,6 +193,33 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
     std::fs::write(path, text).map_err(|e| format!("{}: {e}", path.display()))
 }
 
+/// A hardening bench as signoff runs it, in the folder and with the header and netlist that it gives
+fn bench(root: &Path, kind: &str, cell: &str, arguments: &[String]) -> Result<(), String> {
+    let start = std::time::Instant::now();
+    let variable = |name: &str| std::env::var(name).map_err(|_| format!("{name} is not set; signoff runs this bench"));
+    let pdk_root = PathBuf::from(variable("PDK_ROOT")?);
+    let template_path = root.join("benches/harden/strike.sp");
+    let bench = harden::Bench {
+        latch: harden::Latch::load(root, cell)?,
+        settings: harden::Settings::load(&root.join("benches/harden.toml"))?,
+        header: PathBuf::from(variable("SIGNOFF_HEADER")?),
+        netlist: PathBuf::from(variable("SIGNOFF_NETLIST")?),
+        folder: PathBuf::from(variable("SIGNOFF_DIR")?).join(format!("{kind}_runs")),
+        vdd: variable("SIGNOFF_VDD")?.parse().map_err(|_| "SIGNOFF_VDD is not a number".to_string())?,
+        corner: variable("SIGNOFF_CORNER")?,
+        template: std::fs::read_to_string(&template_path).map_err(|e| format!("{}: {e}", template_path.display()))?,
+        spiceinit: spice::spiceinit(&pdk_root)?,
+        pdk_root,
+    };
+    let (figures, runs) = harden::run(&bench, kind, arguments)?;
+    for (name, value) in figures {
+        println!("{name} = {value}");
+    }
+    println!("runs = {runs}");
+    println!("seconds = {:.1}", start.elapsed().as_secs_f64());
+    Ok(())
+}
+
 fn run(args: &[String]) -> Result<(), String> {
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
     let mut project = Project::open(&root)?;
@@ -217,6 +245,7 @@ fn run(args: &[String]) -> Result<(), String> {
             Ok(())
         }
         Some("views") if args.len() > 1 => project.views(&args[1..]),
+        Some("bench") if args.len() > 2 => bench(&root, &args[1], &args[2], &args[3..]),
         Some(command @ ("build" | "place")) => {
             let names = if args.len() > 1 { args[1..].to_vec() } else if command == "build" { project.cells()? } else { Vec::new() };
             if names.is_empty() {

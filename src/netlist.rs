@@ -224,6 +224,9 @@ pub struct CellFile {
     pub storage: Vec<String>,
     #[serde(default)]
     pub sensitive: Vec<[String; 2]>,
+    /// Shared input junctions that float on one stored value, struck with both signs
+    #[serde(default)]
+    pub junctions: Vec<String>,
     /// Diffusion nets that a device conducting with the clock stopped joins to a storage node
     #[serde(default)]
     pub joined: BTreeMap<String, Vec<String>>,

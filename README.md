@@ -33,12 +33,13 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 | path | contents |
 |---|---|
-| src/ | the Rust core and its `ectal` command (`ectal build [--from DIR] [CELL ...]`, `ectal place [--from DIR] CELL ...` for a placement alone, `ectal views CELL ...` for the Liberty and Verilog views, `ectal template`) |
+| src/ | the Rust core and its `ectal` command (`ectal build [--from DIR] [CELL ...]`, `ectal place [--from DIR] CELL ...` for a placement alone, `ectal views CELL ...` for the Liberty and Verilog views, `ectal bench seu|pair|hold|edge CELL ...` for the hardening benches that signoff runs, `ectal template`) |
 | solver/cpsat.py | the shim that solves one CP-SAT model with ortools |
 | template/ectal12t.toml | the template, checked against the kit's rule values at every build |
 | cells/ | CELL.cdl and CELL.toml for every cell |
 | benches/views.toml | the index values of every Liberty table, the stated index of the Verilog delays, and the settings of the characterisation runs |
 | benches/views/ | the deck of a characterisation session |
+| benches/harden.toml, benches/harden/ | the strike's shape, the benches' timing and search, and the deck of a strike session |
 | benches/study/ | netlists of the hardening study that are no library cell |
 | scripts/ | the layout bench (KLayout Python), the report check, the LEF check, the platform generator and the shuttle check |
 | block/ | the demonstration block's netlist, constraints, flow configuration and timing script |
