@@ -211,9 +211,8 @@ pub struct Bench {
 /// One job's stimulus: the data's value and the enable's edges.
 #[derive(Debug, Clone, Copy, PartialEq)]
 enum Stimulus {
-    /// Write the opposite, then the value, close the latch and strike, or hold for the hold bench's time
-    Strike,
-    Hold,
+    /// Write the opposite, then the value, and close the latch
+    Write,
     /// The data stays at its value while the enable falls and rises again
     Edges,
 }
@@ -226,7 +225,7 @@ impl Bench {
         let mut params = vec!["value=1".to_string(), format!("tstrike={:e}", s.strike_at())];
         params.extend(nodes.iter().map(|n| format!("amp_{n}=0")));
         let (data, enable) = match stimulus {
-            Stimulus::Strike | Stimulus::Hold => {
+            Stimulus::Write => {
                 let (w, c) = (s.write_ns * 1e-9, s.close_ns * 1e-9);
                 (
                     format!("pwl(0 {{{vdd}*(1-value)}} {:e} {{{vdd}*(1-value)}} {:e} {{{vdd}*value}})", w - edge / 2.0, w + edge / 2.0),
@@ -328,7 +327,7 @@ impl Bench {
             None => "away",
         };
         let job = format!("seu_{node}_{tag}_stored{}{}", value as u8, if shape == Shape::Sampled { "_sampled" } else { "" });
-        let mut session = self.session(&job, &nodes, Stimulus::Strike, shape)?;
+        let mut session = self.session(&job, &nodes, Stimulus::Write, shape)?;
         let sign = match sign {
             Some(x) => x,
             None => {
@@ -347,7 +346,7 @@ impl Bench {
     /// Stored values upset by `charge` on every node of `nodes` at once.
     pub fn pair(&self, nodes: &[String], charge: f64, value: bool) -> Result<(bool, usize), String> {
         let job = format!("pair_{}_{charge}fC_stored{}", nodes.join(""), value as u8);
-        let mut session = self.session(&job, nodes, Stimulus::Strike, Shape::Exponential)?;
+        let mut session = self.session(&job, nodes, Stimulus::Write, Shape::Exponential)?;
         let levels = self.levels(&mut session, nodes, value)?;
         let charges: Vec<(String, f64)> = nodes.iter().zip(levels).map(|(n, high)| (n.clone(), if high { charge } else { -charge })).collect();
         let upset = self.upsets(&mut session, value, &charges, Shape::Exponential)?;
@@ -357,7 +356,7 @@ impl Bench {
     /// Whether the stored value is lost with the enable low for the hold time, on the hold bench's own step.
     pub fn hold(&self, value: bool) -> Result<(bool, usize), String> {
         let s = &self.settings;
-        let mut session = self.session(&format!("hold_stored{}", value as u8), &[], Stimulus::Hold, Shape::Exponential)?;
+        let mut session = self.session(&format!("hold_stored{}", value as u8), &[], Stimulus::Write, Shape::Exponential)?;
         let close = s.close_ns * 1e-9;
         let end = close + s.hold_us * 1e-6;
         let q = format!("v({})", self.latch.output);
@@ -398,7 +397,6 @@ impl Bench {
         let moved = names
             .iter()
             .map(|n| if value { self.vdd - found[n] } else { found[n] })
-            .filter(|m| m.is_finite())
             .fold(0.0_f64, f64::max);
         Ok((moved, session.close()?))
     }
