@@ -164,6 +164,17 @@ pub fn least<'a>(found: &'a [(String, Search)], s: &Settings) -> Option<(&'a str
     })
 }
 
+/// Whether the output left the stored `value`: on the wrong side of VDD/2 just before the latch
+/// closed, or at its lowest or highest afterwards.
+pub fn wrong(value: bool, before: f64, lowest: f64, highest: f64, vdd: f64) -> bool {
+    let half = vdd / 2.0;
+    if value {
+        before < half || lowest < half
+    } else {
+        before > half || highest > half
+    }
+}
+
 /// The latch as the bench sees it.
 #[derive(Debug, Clone)]
 pub struct Latch {
@@ -313,8 +324,7 @@ impl Bench {
         commands.push(format!("meas tran highest max {q} from={:e} to={end:e}", s.strike_at()));
         let names: Vec<String> = ["before", "lowest", "highest"].iter().map(|n| n.to_string()).collect();
         let found = session.run(&commands, &names)?;
-        let half = self.vdd / 2.0;
-        Ok(if value { found["before"] < half || found["lowest"] < half } else { found["before"] > half || found["highest"] > half })
+        Ok(wrong(value, found["before"], found["lowest"], found["highest"], self.vdd))
     }
 
     /// Critical charge of one node at one stored value, struck with the sign that moves it from
@@ -370,8 +380,7 @@ impl Bench {
         ];
         let names: Vec<String> = ["before", "lowest", "highest"].iter().map(|n| n.to_string()).collect();
         let found = session.run(&commands, &names)?;
-        let half = self.vdd / 2.0;
-        let lost = if value { found["before"] < half || found["lowest"] < half } else { found["before"] > half || found["highest"] > half };
+        let lost = wrong(value, found["before"], found["lowest"], found["highest"], self.vdd);
         Ok((lost, session.close()?))
     }
 
@@ -587,6 +596,16 @@ mod tests {
             if runs == 3 { Err("ngspice: Error: no such vector".to_string()) } else { Ok(q > 10.0) }
         };
         assert!(critical_charge(&s, &mut broken).unwrap_err().contains("no such vector"));
+    }
+
+    #[test]
+    fn an_upset_is_the_output_past_half_the_swing() {
+        assert!(!wrong(true, 1.2, 0.601, 1.2, 1.2));
+        assert!(wrong(true, 1.2, 0.599, 1.2, 1.2));
+        assert!(wrong(true, 0.599, 1.2, 1.2, 1.2));
+        assert!(!wrong(false, 0.0, 0.0, 0.599, 1.2));
+        assert!(wrong(false, 0.0, 0.0, 0.601, 1.2));
+        assert!(wrong(false, 0.601, 0.0, 0.0, 1.2));
     }
 
     #[test]

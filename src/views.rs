@@ -184,6 +184,22 @@ pub fn source_power(sources: &[(f64, f64)]) -> f64 {
     -sources.iter().map(|(volts, amps)| volts * amps).sum::<f64>()
 }
 
+// Verdicts of one constraint run
+
+/// Whether the output took its new value in time: past half the swing at the push-out deadline
+/// (`late`), and within the disturbance of its rail at the end.
+pub fn took(rises: bool, late: f64, end: f64, vdd: f64, disturbance: f64) -> bool {
+    let side = (late > vdd / 2.0) == rises;
+    let settled = if rises { end > (1.0 - disturbance) * vdd } else { end < disturbance * vdd };
+    side && settled
+}
+
+/// Whether an output that holds `high` stayed within the disturbance of its rail.
+pub fn stood(high: bool, highest: f64, lowest: f64, vdd: f64, disturbance: f64) -> bool {
+    let moved = if high { vdd - lowest } else { highest };
+    moved < disturbance * vdd
+}
+
 // Bisection
 
 /// The least value at which `works` holds, to within `resolution`, from a bracket whose
@@ -594,17 +610,14 @@ impl Bench {
                     if kind == Kind::Setup {
                         run.measure("late", at(&node, data_at + (1.0 + lib.push_out) * reference));
                         let found = session.run(&run.commands(output), &run.names)?;
-                        let side = (found["late"] > vdd / 2.0) == data_rises;
-                        let settled = if data_rises { found["end"] > (1.0 - lib.disturbance) * vdd } else { found["end"] < lib.disturbance * vdd };
-                        Ok(side && settled)
+                        Ok(took(data_rises, found["late"], found["end"], vdd, lib.disturbance))
                     } else {
                         let from = enable_at - ramp(enable_slew) / 2.0;
                         run.measure("highest", format!("max {node} from={from:e} to={end:e}"));
                         run.measure("lowest", format!("min {node} from={from:e} to={end:e}"));
                         let found = session.run(&run.commands(output), &run.names)?;
                         // The stored value is the data's old one.
-                        let moved = if data_rises { found["highest"] } else { vdd - found["lowest"] };
-                        Ok(moved < lib.disturbance * vdd)
+                        Ok(stood(!data_rises, found["highest"], found["lowest"], vdd, lib.disturbance))
                     }
                 };
                 let span = 64e-12;
@@ -647,15 +660,13 @@ impl Bench {
                 let mut run = trial(settle);
                 run.measure("reference", delay(enable, true, output, value, rise_at - ramp(slew) / 2.0, vdd));
                 let reference = session.run(&run.commands(output), &run.names)?["reference"];
-                let side = |v: f64| (v > vdd / 2.0) == value;
-                let settled = |v: f64| if value { v > (1.0 - lib.disturbance) * vdd } else { v < lib.disturbance * vdd };
                 let mut works = |width: f64| -> Result<bool, String> {
                     let mut run = trial(width);
                     let node = format!("v({})", output.to_ascii_lowercase());
                     run.measure("late", at(&node, rise_at + (1.0 + lib.push_out) * reference));
                     run.measure("end", at(&node, run.stop));
                     let found = session.run(&run.commands(output), &run.names)?;
-                    Ok(side(found["late"]) && settled(found["end"]))
+                    Ok(took(value, found["late"], found["end"], vdd, lib.disturbance))
                 };
                 // A pulse is no shorter than its own edges.
                 let shortest = ramp(slew) + lib.resolution();
@@ -909,6 +920,21 @@ mod tests {
             }
         };
         assert_eq!(least_passing(-8.0, 8.0, 1.0, 0, &mut works).unwrap_err(), "run 3 failed");
+    }
+
+    #[test]
+    fn constraint_verdicts_just_past_their_limits() {
+        // half of 1.2 V at the deadline, and 10% of the swing from the rail
+        assert!(took(true, 0.601, 1.081, 1.2, 0.1));
+        assert!(!took(true, 0.599, 1.081, 1.2, 0.1));
+        assert!(!took(true, 0.601, 1.079, 1.2, 0.1));
+        assert!(took(false, 0.599, 0.119, 1.2, 0.1));
+        assert!(!took(false, 0.601, 0.119, 1.2, 0.1));
+        assert!(!took(false, 0.599, 0.121, 1.2, 0.1));
+        assert!(stood(false, 0.119, 0.0, 1.2, 0.1));
+        assert!(!stood(false, 0.121, 0.0, 1.2, 0.1));
+        assert!(stood(true, 1.2, 1.081, 1.2, 0.1));
+        assert!(!stood(true, 1.2, 1.079, 1.2, 0.1));
     }
 
     #[test]
