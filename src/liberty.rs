@@ -10,6 +10,11 @@ fn ns(seconds: f64) -> String {
     format!("{:.6}", seconds * 1e9)
 }
 
+/// Whole picoseconds for specify, because Yosys keeps only integer delays and limits
+fn ps(seconds: f64) -> String {
+    format!("{}", (seconds * 1e12).round() as i64)
+}
+
 fn list(values: &[f64], unit: f64) -> String {
     let words: Vec<String> = values.iter().map(|v| format!("{:.6}", v * unit)).collect();
     format!("\"{}\"", words.join(", "))
@@ -225,7 +230,7 @@ fn timing(w: &mut Writer, arc: &Arc) {
 
 /// The Verilog model, whose specify values are the tables' entries at the library's stated indices.
 pub fn verilog(cell: &Cell, typical: &CornerViews, library: &Library) -> String {
-    let mut text = format!("// {FIRST_LINE}\n`timescale 1ns/1ps\n");
+    let mut text = format!("// {FIRST_LINE}\n`timescale 1ps/1ps\n");
     let ports: Vec<String> = cell.inputs.iter().chain(&cell.outputs).cloned().collect();
     text += &format!("module {} ({});\n", cell.name, ports.join(", "));
     for input in &cell.inputs {
@@ -233,7 +238,7 @@ pub fn verilog(cell: &Cell, typical: &CornerViews, library: &Library) -> String 
     }
     let (slew, load) = (library.specify_slew, library.specify_load);
     let constraint = library.constraint_slews.iter().position(|&i| i == slew);
-    let entry = |table: &Table| ns(table[slew][load]);
+    let entry = |table: &Table| ps(table[slew][load]);
     match &cell.function {
         Function::Physical => {}
         Function::Follower { input, output, inverting } => {
@@ -255,15 +260,86 @@ pub fn verilog(cell: &Cell, typical: &CornerViews, library: &Library) -> String 
             }
             if let (Some(c), Some([setup_rise, setup_fall]), Some([hold_rise, hold_fall])) = (constraint, &typical.setup, &typical.hold) {
                 for (edge, setup, hold) in [("posedge", setup_rise, hold_rise), ("negedge", setup_fall, hold_fall)] {
-                    text += &format!("    $setuphold(negedge {enable}, {edge} {data}, {}, {});\n", ns(setup[c][c]), ns(hold[c][c]));
+                    text += &format!("    $setuphold(negedge {enable}, {edge} {data}, {}, {});\n", ps(setup[c][c]), ps(hold[c][c]));
                 }
             }
+            // Yosys refuses $width in every form, so the least high pulse is written as the hold of
+            // GATE's falling edge after its rising edge, which Verilog times the same way.
             if let (Some(c), Some(pulse)) = (constraint, &typical.pulse) {
-                text += &format!("    $width(posedge {enable}, {});\n", ns(pulse[c]));
+                text += &format!("    $hold(posedge {enable}, negedge {enable}, {});\n", ps(pulse[c]));
             }
             text += "  endspecify\n";
         }
     }
     text += "endmodule\n";
     text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use std::path::Path;
+
+    fn table(rows: usize, entry: (usize, usize), value: f64) -> Table {
+        let mut table = vec![vec![1e-12; rows]; rows];
+        table[entry.0][entry.1] = value;
+        table
+    }
+
+    fn latch() -> (Cell, CornerViews, Library) {
+        let library = Library::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("benches/views.toml")).unwrap();
+        let at = (library.specify_slew, library.specify_load);
+        let c = library.constraint_slews.iter().position(|&i| i == library.specify_slew).unwrap();
+        let arc = |related: &str, timing: Timing, rise: f64, fall: f64| Arc {
+            related: related.into(),
+            timing,
+            delay: [table(5, at, rise), table(5, at, fall)],
+            slew: [table(5, at, 1e-11), table(5, at, 1e-11)],
+            energy: [table(5, at, 1e-15), table(5, at, 1e-15)],
+        };
+        let views = CornerViews {
+            arcs: vec![
+                arc("D", Timing::Combinational { inverting: false }, 380.384e-12, 603.078e-12),
+                arc("GATE", Timing::RisingEdge, 548.926e-12, 641.6e-12),
+            ],
+            setup: Some([table(3, (c, c), 32.203e-12), table(3, (c, c), 294.156e-12)]),
+            hold: Some([table(3, (c, c), -24.891e-12), table(3, (c, c), -0.4e-12)]),
+            pulse: Some(vec![1e-12, 326.378e-12, 1e-12]),
+            ..Default::default()
+        };
+        let function = Function::Latch { data: "D".into(), enable: "GATE".into(), output: "Q".into() };
+        let cell = Cell { name: "latch".into(), inputs: vec!["D".into(), "GATE".into()], outputs: vec!["Q".into()], function, area: 1.0 };
+        (cell, views, library)
+    }
+
+    #[test]
+    fn specify_values_are_whole_picoseconds_at_the_stated_index() {
+        let (cell, views, library) = latch();
+        let text = verilog(&cell, &views, &library);
+        assert!(text.contains("`timescale 1ps/1ps\n"));
+        for line in [
+            "    (D => Q) = (380, 603);\n",
+            "    (posedge GATE => (Q +: D)) = (549, 642);\n",
+            "    $setuphold(negedge GATE, posedge D, 32, -25);\n",
+            "    $setuphold(negedge GATE, negedge D, 294, 0);\n",
+            "    $hold(posedge GATE, negedge GATE, 326);\n",
+        ] {
+            assert!(text.contains(line), "{line:?} is not in\n{text}");
+        }
+        assert!(!text.contains("$width"));
+        let specify = &text[text.find("specify").unwrap()..];
+        assert!(!specify.contains('.'), "a decimal in\n{specify}");
+    }
+
+    #[test]
+    fn follower_delay_in_picoseconds() {
+        let (_, mut views, library) = latch();
+        views.arcs.truncate(1);
+        views.arcs[0].related = "A".into();
+        let function = Function::Follower { input: "A".into(), output: "Y".into(), inverting: true };
+        let cell = Cell { name: "inverter".into(), inputs: vec!["A".into()], outputs: vec!["Y".into()], function, area: 1.0 };
+        let text = verilog(&cell, &views, &library);
+        assert!(text.contains("  not (Y, A);\n  specify\n"));
+        assert!(text.contains("    (A => Y) = (380, 603);\n"));
+    }
 }
