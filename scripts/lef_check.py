@@ -9,22 +9,15 @@ every name the files define.
 import argparse
 import os
 import re
-import shutil
-import subprocess
 import sys
-import tempfile
 from pathlib import Path
+
+from checking import Failure, finish, openroad, tcl_word
 
 KIT_TECH = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 TAG = "lef-check:"
 END = f"{TAG} end"
 TROUBLE = re.compile(r"\b(WARNING|ERROR)\b|Error:")
-
-
-class Failure(Exception):
-    def __init__(self, cause, lines=()):
-        super().__init__(cause)
-        self.lines = list(lines)
 
 
 def defined_names(path):
@@ -52,10 +45,6 @@ def defined_names(path):
     return macros, sites
 
 
-def tcl_word(text):
-    return '"' + re.sub(r'([\\$\[\]"{}])', r"\\\1", text) + '"'
-
-
 def script(tech, lefs):
     lines = [f"read_lef {tcl_word(path)}" for path in [tech, *lefs]]
     lines += [
@@ -70,25 +59,15 @@ def script(tech, lefs):
 
 def read(tech, lefs):
     """Runs OpenROAD on the files and returns the macros and sites of its database."""
-    openroad = shutil.which("openroad")
-    if openroad is None:
-        raise Failure("openroad is not on PATH")
     if not Path(tech).is_file():
         raise Failure(f"{tech}: no such tech LEF")
-    with tempfile.TemporaryDirectory(prefix="lef-check-") as folder:
-        path = Path(folder) / "read_lef.tcl"
-        path.write_text(script(tech, lefs))
-        # Close standard input so that OpenROAD cannot sit at its prompt if -exit is ever ignored.
-        run = subprocess.run([openroad, "-exit", "-no_init", "-no_splash", str(path)],
-                             stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                             text=True, errors="replace")
-    output = run.stdout.splitlines()
+    status, output = openroad(script(tech, lefs))
     own = [line for line in output if line.startswith(TAG)]
     said = [line for line in output if not line.startswith(TAG)]
     troubles = [line for line in said if TROUBLE.search(line)]
     causes = []
-    if run.returncode != 0:
-        causes.append(f"openroad exited with status {run.returncode}")
+    if status != 0:
+        causes.append(f"openroad exited with status {status}")
     if troubles:
         causes.append("openroad printed warnings or errors")
     if END not in own:
@@ -128,22 +107,17 @@ def main(argv):
     parser.add_argument("lefs", nargs="+", metavar="LEF")
     parser.add_argument("--tech", help=f"tech LEF, by default $PDK_ROOT/{KIT_TECH}")
     args = parser.parse_args(argv)
-    try:
+
+    def work():
         tech = args.tech
         if tech is None:
             pdk_root = os.environ.get("PDK_ROOT")
             if not pdk_root:
                 raise Failure("PDK_ROOT is not set and no --tech is given")
             tech = str(Path(pdk_root) / KIT_TECH)
-        lines = check(tech, args.lefs)
-    except Failure as failure:
-        print(f"lef-check: FAILED: {failure}", file=sys.stderr)
-        for line in failure.lines:
-            print(f"  {line}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+        return check(tech, args.lefs)
+
+    return finish("lef-check", work)
 
 
 if __name__ == "__main__":

@@ -14,14 +14,10 @@ import sys
 import tempfile
 from pathlib import Path
 
+from checking import Failure, finish
+
 NOTE = re.compile(r"(.+):(\d+): warning: Timing checks are not supported\.")
 TIMING_CHECK = re.compile(r"\s*\$[A-Za-z_]\w*\s*\(")
-
-
-class Failure(Exception):
-    def __init__(self, cause, lines=()):
-        super().__init__(cause)
-        self.lines = list(lines)
 
 
 def tool(name):
@@ -84,16 +80,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Read Verilog models with Yosys and Icarus and fail on any complaint")
     parser.add_argument("models", nargs="*", metavar="FILE.v")
     args = parser.parse_args(argv)
-    try:
-        lines = check(args.models)
-    except Failure as failure:
-        print(f"verilog-check: FAILED: {failure}", file=sys.stderr)
-        for line in failure.lines:
-            print(f"  {line}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return finish("verilog-check", lambda: check(args.models))
 
 
 if __name__ == "__main__":
