@@ -9,7 +9,7 @@ VIEWS := $(CELLS:%=build/lib/tt/%.lib) $(CELLS:%=build/lib/ss/%.lib) $(CELLS:%=b
 PLATFORM := build/platform/ectal
 BLOCK_RESULTS := build/block/work/results/ectal/ectal_demo/base
 
-.PHONY: all layouts place extracted characterise block block-timing shuttle layout-check report-check lef-check checks signoff test views bench-generator clean
+.PHONY: all layouts place extracted characterise block block-check block-timing shuttle layout-check report-check lef-check verilog-check checks signoff test views bench-generator clean
 
 all: signoff
 
@@ -60,6 +60,10 @@ build/block/6_final.gds build/block/6_final.odb &: $(PLATFORM)/config.mk block/e
 
 block: build/block/6_final.gds
 
+# Every instance of the block's netlist in the final database, room for the widest cell between taps, and doc/block.md's counts
+block-check: build/block/6_final.gds
+	python3 scripts/block_check.py block/ectal_demo.v build/block/6_final.odb --page doc/block.md
+
 # OpenSTA's setup and hold at every endpoint of the routed block, at tt and ss
 block-timing: build/block/6_final.gds
 	BLOCK_RESULTS=$(BLOCK_RESULTS) PLATFORM_DIR=$(PLATFORM) openroad -no_init -exit block/timing.tcl
@@ -78,7 +82,11 @@ report-check: layouts
 lef-check: layouts
 	python3 scripts/lef_check.py build/lef/ectal_site.lef $(CELLS:%=build/lef/%.lef)
 
-checks: layout-check report-check lef-check
+# Every built Verilog model read clean by Yosys and Icarus
+verilog-check: characterise
+	python3 scripts/verilog_check.py $(CELLS:%=build/verilog/%.v)
+
+checks: layout-check report-check lef-check verilog-check block-check
 
 signoff: checks characterise block
 	signoff run signoff/ectal.toml

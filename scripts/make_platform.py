@@ -1,7 +1,9 @@
 """Writes our OpenROAD-flow-scripts platform from the kit's ihp-sg13g2 platform and our views."""
 
 import argparse
+import math
 import os
+import re
 import shutil
 import sys
 import tomllib
@@ -37,9 +39,29 @@ add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
 add_pdn_connect -grid {grid} -layers {TopMetal1 TopMetal2}
 """
 
-# Checkerboard taps put one every twice the distance along a row, so 10 um keeps taps 20 um apart.
-TAPS = """cut_rows
-tapcell -distance 10 -tapcell_master ectal_tap
+TAP = "ectal_tap"
+
+# ORFS's global placement removes every buffer before it starts, so the instances of the block's
+# own netlist are kept through that stage alone. Held any longer, they would stop the repairs from
+# buffering their nets and the clock tree from moving their clock pins.
+KEEP = """foreach inst [[ord::get_db_block] getInsts] {
+  if {[$inst getSourceType] in {NONE NETLIST}} {
+    $inst setDoNotTouch 1
+  }
+}
+"""
+
+RELEASE = """foreach inst [[ord::get_db_block] getInsts] {
+  $inst setDoNotTouch 0
+}
+"""
+
+# Before clock tree synthesis ORFS clones each clock inverter next to its loads and deletes the
+# designed one, so we leave that step out and let the tree grow from the inverter's output.
+BEFORE_CTS = """rename repair_clock_inverters {}
+proc repair_clock_inverters {} {
+  puts "ectal platform: designed clock inverters kept"
+}
 """
 
 CONFIG = """export PROCESS = ihp-sg13g2
@@ -74,7 +96,34 @@ export PLACE_DENSITY ?= 0.65
 export PWR_NETS_VOLTAGES = VDD 1.2
 export GND_NETS_VOLTAGES = VSS 0.0
 export IR_DROP_LAYER = Metal1
+# Designed buffers stay, and the flow's repairs and clock tree add their own
+export SKIP_BUFFER_REMOVAL = 1
+export PRE_GLOBAL_PLACE_TCL = $(PLATFORM_DIR)/keep_designed.tcl
+export POST_GLOBAL_PLACE_TCL = $(PLATFORM_DIR)/release_designed.tcl
+export PRE_CTS_TCL = $(PLATFORM_DIR)/before_cts.tcl
 """
+
+
+def lef_width(path: Path) -> int:
+    """Width in nm of the one macro of a cell LEF."""
+    sizes = re.findall(r"^\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+\d+(?:\.\d+)?\s*;", path.read_text(), re.M)
+    if len(sizes) != 1:
+        raise SystemExit(f"make_platform: {path} has {len(sizes)} SIZE lines, not one")
+    return round(float(sizes[0]) * 1000)
+
+
+def tap_distance(widths: dict[str, int]) -> float:
+    """The distance given to tapcell, in um."""
+    others = [width for cell, width in widths.items() if cell != TAP]
+    if TAP not in widths or not others:
+        raise SystemExit(f"make_platform: the cells hold no {TAP} or nothing besides it")
+    tap, widest = widths[TAP], max(others)
+    # Tapcell sets a tap every whole number of taps within the distance in the first and last rows
+    # and every twice that in the others, so a distance of the widest cell plus one tap, rounded up
+    # to whole taps, leaves the widest cell room between taps in every row: 22 sites (10.56 um) for
+    # the 19-site ectal_dice_1. No latch-up rule bounds it, because the rings of every row cell keep
+    # each device within 2.1 um of a tie where LU.a and LU.b allow 20 um, as the shuttle check confirms.
+    return math.ceil((widest + tap) / tap) * tap / 1000
 
 
 def build(kit: Path, project: Path, out: Path, cells: list[str], rail: float) -> None:
@@ -85,6 +134,7 @@ def build(kit: Path, project: Path, out: Path, cells: list[str], rail: float) ->
                + [project / f"build/gds/{c}.gds" for c in cells] if not p.is_file()]
     if missing:
         raise SystemExit("make_platform: missing " + ", ".join(str(p) for p in missing))
+    distance = tap_distance({cell: lef_width(project / f"lef/{cell}.lef") for cell in cells})
     if out.exists():
         shutil.rmtree(out)
     for folder in ("lef", "lib/tt", "lib/ss", "gds"):
@@ -110,7 +160,10 @@ def build(kit: Path, project: Path, out: Path, cells: list[str], rail: float) ->
         "config.mk": CONFIG.format(lefs=files("lef", ".lef"), tt=files("lib/tt", ".lib"), ss=files("lib/ss", ".lib"), gds=files("gds", ".gds")),
         "make_tracks.tcl": TRACKS,
         "pdn.tcl": POWER.replace("{RAIL}", f"{{{rail:g}}}"),
-        "tapcell.tcl": TAPS,
+        "tapcell.tcl": f"cut_rows\ntapcell -distance {distance:g} -tapcell_master {TAP}\n",
+        "keep_designed.tcl": KEEP,
+        "release_designed.tcl": RELEASE,
+        "before_cts.tcl": BEFORE_CTS,
     }
     for name, text in generated.items():
         (out / name).write_text(f"# {FIRST_LINE}\n{text}")

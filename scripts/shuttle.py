@@ -3,8 +3,8 @@
 We read the block GDS, take the layout of any cell that it leaves empty from our cell GDS, draw its
 die as its prBoundary, and add the kit's Activ, GatPoly, metal and TopMetal fill with its filler.py. The kit's run_drc.py then
 checks the filled layout with its main, density and maximal decks on one thread, each run in a new
-folder under build/shuttle. The check passes only when all three decks ran and their report counts
-no violation of any rule.
+folder under build/shuttle. The check passes only when all three decks ran, the latch-up rules LU.a
+and LU.b among their rules, and their report counts no violation of any rule.
 """
 
 import argparse
@@ -25,6 +25,7 @@ KIT = "ihp-sg13g2"
 FILLER = "libs.tech/klayout/tech/scripts/filler.py"
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 DECKS = ("main", "density", "sg13g2_maximal")
+LATCH_UP = ("LU.a", "LU.b")
 EDGE_SEAL = (39, 0)
 DIE_AREA = (189, 4)
 PR_BOUNDARY = (189, 0)
@@ -217,7 +218,7 @@ def tools(kit):
 
 def write_report(path, result):
     counts = result["counts"]
-    shown = list(dict.fromkeys(result["rules"]["density"] + [name for name, count in counts.items() if count]))
+    shown = list(dict.fromkeys(result["rules"]["density"] + list(LATCH_UP) + [name for name, count in counts.items() if count]))
     total = sum(counts.values())
     merged = result["merged"]
     taken = f" with {len(merged)} empty cells taken from {result['cells']}" if merged else ""
@@ -233,7 +234,7 @@ def write_report(path, result):
         "| --- | ---: |",
         *[f"| {name} | {counts[name]} |" for name in shown],
         "",
-        f"The table lists every density rule and every rule with a violation. The other "
+        f"The table lists every density rule, the latch-up rules and every rule with a violation. The other "
         f"{len(set(counts) - set(shown))} rules of the report have none.",
         "",
         "## Run",
@@ -283,6 +284,9 @@ def check(args):
     if not report.is_file() and run.returncode != 0:
         raise Failure(f"run_drc.py exited {run.returncode} and wrote no report {report}, see {folder / 'drc.log'}")
     counts = rule_counts(report)
+    absent = [name for name in LATCH_UP if name not in counts]
+    if absent:
+        raise Failure(f"{report}: the latch-up rules {', '.join(absent)} did not run")
     rules = deck_rules(drc_folder, filled.stem, top_name)
     for name in rules["density"]:
         counts.setdefault(name, 0)

@@ -22,15 +22,23 @@ class Platform(unittest.TestCase):
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text("<map-file>sg13g2.map</map-file>\n" if name == "sg13g2.lyt" else f"{name}\n")
         self.project = self.root / "project"
-        files = ["lef/ectal_site.lef", "lef/ectal_inv_1.lef", "lib/tt/ectal_inv_1.lib", "lib/ss/ectal_inv_1.lib", "build/gds/ectal_inv_1.gds"]
-        for name in files:
-            path = self.project / name
-            path.parent.mkdir(parents=True, exist_ok=True)
-            path.write_text(f"{name}\n")
+        self.cells = {"ectal_inv_1": 1.44, "ectal_dice_1": 9.12, "ectal_tap": 0.96}
+        for cell, width in self.cells.items():
+            self.lef(cell, f"MACRO {cell}\n    SIZE {width:g} BY 5.04 ;\nEND {cell}\n")
+            for name in [f"lib/tt/{cell}.lib", f"lib/ss/{cell}.lib", f"build/gds/{cell}.gds"]:
+                path = self.project / name
+                path.parent.mkdir(parents=True, exist_ok=True)
+                path.write_text(f"{name}\n")
+        (self.project / "lef/ectal_site.lef").write_text("SITE ectal_site\n")
         self.out = self.root / "platform"
 
-    def build(self):
-        make_platform.build(self.kit, self.project, self.out, ["ectal_inv_1"], 0.44)
+    def lef(self, cell, text):
+        path = self.project / f"lef/{cell}.lef"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+
+    def build(self, cells=None):
+        make_platform.build(self.kit, self.project, self.out, cells or list(self.cells), 0.44)
 
     def test_platform_names_our_cells_and_rails(self):
         self.build()
@@ -41,6 +49,43 @@ class Platform(unittest.TestCase):
         self.assertIn("-layer {Metal1} -width {0.44} -followpins", (self.out / "pdn.tcl").read_text())
         self.assertIn(f"<map-file>{(self.out / 'sg13g2.map').resolve()}</map-file>", (self.out / "sg13g2.lyt").read_text())
         self.assertEqual((self.out / "gds/ectal_inv_1.gds").read_text(), "build/gds/ectal_inv_1.gds\n")
+
+    def test_designed_instances_kept_through_global_placement(self):
+        self.build()
+        config = (self.out / "config.mk").read_text()
+        self.assertIn("export SKIP_BUFFER_REMOVAL = 1", config)
+        for hook, script in [("PRE_GLOBAL_PLACE_TCL", "keep_designed.tcl"), ("POST_GLOBAL_PLACE_TCL", "release_designed.tcl"),
+                             ("PRE_CTS_TCL", "before_cts.tcl")]:
+            self.assertIn(f"export {hook} = $(PLATFORM_DIR)/{script}", config)
+            self.assertTrue((self.out / script).is_file())
+        self.assertIn("setDoNotTouch 1", (self.out / "keep_designed.tcl").read_text())
+        self.assertIn("proc repair_clock_inverters", (self.out / "before_cts.tcl").read_text())
+
+    def test_tap_distance_from_the_widest_cell(self):
+        self.build()
+        self.assertIn("tapcell -distance 10.56 -tapcell_master ectal_tap", (self.out / "tapcell.tcl").read_text())
+
+    def test_tap_distance_at_whole_taps_in_both_orders(self):
+        # 18 sites and a tap make whole taps, 19 sites and a tap one site more
+        for widest, distance in ((8.64, 9.6), (9.12, 10.56)):
+            for order in ((widest, 1.44), (1.44, widest)):
+                with self.subTest(widest=widest, order=order):
+                    widths = {f"cell_{k}": round(w * 1000) for k, w in enumerate(order)}
+                    self.assertEqual(make_platform.tap_distance({**widths, "ectal_tap": 960}), distance)
+
+    def test_cells_without_the_tap_fail(self):
+        with self.assertRaises(SystemExit) as failure:
+            self.build(["ectal_inv_1", "ectal_dice_1"])
+        self.assertIn("ectal_tap", str(failure.exception))
+        self.assertFalse(self.out.exists())
+
+    def test_lef_without_one_size_fails(self):
+        for text in ("MACRO ectal_dice_1\nEND ectal_dice_1\n", "SIZE 9.12 BY 5.04 ;\nSIZE 1.44 BY 5.04 ;\n", "SIZE 9.1.2 BY 5.04 ;\n"):
+            with self.subTest(text=text):
+                self.lef("ectal_dice_1", text)
+                with self.assertRaises(SystemExit) as failure:
+                    self.build()
+                self.assertIn("ectal_dice_1.lef", str(failure.exception))
 
     def test_missing_view_fails(self):
         (self.project / "lib/ss/ectal_inv_1.lib").unlink()

@@ -81,9 +81,9 @@ class Shuttle(unittest.TestCase):
         run = self.stubbed("clean.lyrdb")
         self.assertEqual(run.returncode, 0, run.stderr)
         lines = run.stdout.splitlines()
-        for rule in ("Act.a", "M1.a", "M1.b", "AFil.g"):
+        for rule in ("Act.a", "M1.a", "M1.b", "LU.a", "LU.b", "AFil.g"):
             self.assertIn(f"{rule:<28} 0", lines)
-        self.assertIn("shuttle: PASSED, no violation of 4 rules", lines)
+        self.assertIn("shuttle: PASSED, no violation of 6 rules", lines)
 
     def test_one_violation_fails_and_names_its_rule(self):
         run = self.stubbed("one_violation.lyrdb", 1)
@@ -101,6 +101,14 @@ class Shuttle(unittest.TestCase):
             with self.subTest(name=name):
                 self.assertIn(message, self.failure(self.stubbed(report, exit_code)))
 
+    def test_report_without_a_latch_up_rule_fails(self):
+        for rule in shuttle.LATCH_UP:
+            with self.subTest(rule=rule):
+                text = (CASES / "clean.lyrdb").read_text()
+                report = self.path(f"without_{rule}.lyrdb")
+                report.write_text(text.replace(f"<name>{rule}</name>", "<name>Act.b</name>"))
+                self.assertIn(f"the latch-up rules {rule} did not run", self.failure(self.stubbed(str(report))))
+
     def test_clean_report_of_a_failed_run_fails(self):
         message = self.failure(self.stubbed("clean.lyrdb", 1))
         self.assertIn("run_drc.py exited 1 although its report has no violation", message)
@@ -115,7 +123,7 @@ class Shuttle(unittest.TestCase):
         text = self.path("shuttle.md").read_text()
         self.assertTrue(text.startswith("# Shuttle check\n"))
         self.assertIn("It failed with 1 violations.", text)
-        self.assertIn("| AFil.g | 0 |\n| M1.b | 1 |\n\n", text)
+        self.assertIn("| AFil.g | 0 |\n| LU.a | 0 |\n| LU.b | 0 |\n| M1.b | 1 |\n\n", text)
         self.assertIn("The other 2 rules of the report have none.", text)
         self.assertIn(f"We ran `{Path(sys.executable).name} {SCRIPT} {self.block}", text)
 

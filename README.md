@@ -11,10 +11,12 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 | `make block` | writes our OpenROAD-flow-scripts platform to build/platform/ectal and places and routes the demonstration block (doc/block.md) into build/block |
 | `make block-timing` | prints OpenSTA's setup and hold at every endpoint of the routed block, at tt and ss |
 | `make shuttle` | adds the kit's fill to the routed block and runs the kit's DRC with its density rules, in a new folder under build/shuttle; `SHUTTLE_FLAGS="--report doc/shuttle.md"` writes the report |
-| `make checks` | `make layout-check`, `make report-check` and `make lef-check`, which judge the built cells before sign-off and fail on their own |
+| `make checks` | `make layout-check`, `make report-check`, `make lef-check`, `make verilog-check` and `make block-check`, which judge the built cells and the block before sign-off and fail on their own |
 | `make layout-check` | judges the layout figures against the layout rows of the specification, in place of signoff's spec items that it cannot run yet (signoff/pending) |
 | `make report-check` | judges each cell's build report (build/report/CELL.json) against its GDS, the layout bench and the figures of tests/cases/reports.toml |
 | `make lef-check` | reads the kit's tech LEF, our site and every built cell LEF with OpenROAD and fails on any warning or error |
+| `make verilog-check` | reads every built Verilog model with Yosys (`read_verilog -specify`) and Icarus (`iverilog -gspecify`) and fails on any warning or error, except Icarus's note that it does not support timing checks, which it prints for every `$setuphold` and `$hold` |
+| `make block-check` | fails when an instance of block/ectal_demo.v is missing from the final database or holds another cell, or when two neighbouring taps of a row leave less room than the widest cell, and compares the counts by cell type with doc/block.md |
 | `make test` | runs the unit tests of the Rust core, the layout bench and our checks |
 | `make bench-generator` | places and routes the generator's 42-device benchmark, tests/cases/isodice_uniform, and prints its build line; it is no library cell and does not gate CI |
 | `python3 scripts/layout_checks.py` | prints the layout figures of the built cells (node spacing, bent gates, supply links off the rails), the bench `layout` of signoff/ectal.toml |

@@ -41,9 +41,11 @@ The shuttle check read build/block/6_final.gds (top cell ectal_demo), added the 
 | Slt.i_M5 | 0 |
 | Slt.i_TM1 | 0 |
 | Slt.i_TM2 | 0 |
+| LU.a | 0 |
+| LU.b | 0 |
 
-The table lists every density rule and every rule with a violation. The other 862 rules of the report have none.
+The table lists every density rule, the latch-up rules and every rule with a violation. The other 860 rules of the report have none.
 
 ## Run
 
-We ran `python3 scripts/shuttle.py build/block/6_final.gds --report doc/shuttle.md` on 2026-12-20 at 17:30 UTC, in build/shuttle/ectal_demo_20261220_173047. The fill took 3 s and the DRC 37 s.
+We ran `python3 scripts/shuttle.py build/block/6_final.gds --report doc/shuttle.md` on 2026-12-20 at 22:10 UTC, in build/shuttle/ectal_demo_20261220_221013. The fill took 3 s and the DRC 40 s.
