@@ -122,7 +122,7 @@ def tap_distance(widths: dict[str, int]) -> float:
     # and every twice that in the others, so a distance of the widest cell plus one tap, rounded up
     # to whole taps, leaves the widest cell room between taps in every row: 22 sites (10.56 um) for
     # the 19-site ectal_dice_1. No latch-up rule bounds it, because the rings of every row cell keep
-    # each device within 2.1 um of a tie where LU.a and LU.b allow 20 um, as the shuttle check confirms.
+    # each device within 2.06 um of a tie where LU.a and LU.b allow 20 um, as the shuttle check confirms.
     return math.ceil((widest + tap) / tap) * tap / 1000
 
 

@@ -8,7 +8,7 @@ ectal_demo (block/ectal_demo.v) chains four ectal_dice_1 latches between its por
 
 `make block` writes our OpenROAD-flow-scripts platform to build/platform/ectal with scripts/make_platform.py and runs the flow from the netlist to build/block/6_final.gds and 6_final.odb. The platform takes the kit's technology LEF, RC settings, routing script and KLayout technology from its ihp-sg13g2 platform, and adds our site, cell LEF, Liberty at tt and ss, tracks on our template's grid and rails on every row. The flow fills empty sites with ectal_fill_1 and builds its clock tree from ectal_buf_2. The flow's own LVS is not used, since it fails as installed.
 
-The tap step places ectal_tap every 22 sites in the first and last rows and every 44 sites in the others. That leaves 20 free sites between neighbouring taps, one more than ectal_dice_1 needs. The old distance of 10 um left 18 sites in the boundary rows, where no DICE fits. Every row cell carries both supply rings, so no device lies more than 2.1 um from a tie, well inside the 20 um of the kit's latch-up rules, and the taps are not needed for latch-up. signoff's routed check and the shuttle check (doc/shuttle.md) both run LU.a and LU.b on the block.
+The tap step places ectal_tap every 22 sites in the first and last rows and every 44 sites in the others. That leaves 20 free sites between neighbouring taps, one more than ectal_dice_1 needs. At c2865a4 the distance was 10 um, which tapcell rounds down to whole taps, so the boundary rows had a tap every 20 sites and gaps of 18, where no DICE fits. Every row cell carries both supply rings. In template/ectal12t.toml the device regions end 2.06 um from the Activ of the nearer ring, well inside the 20 um of the kit's latch-up rules, so the taps are not needed for latch-up. signoff's routed check and the shuttle check (doc/shuttle.md) both run LU.a and LU.b on the block.
 
 The flow keeps every instance of the netlist. ORFS removes all buffers before global placement, so the platform marks the netlist's instances dont_touch for that stage and releases them after it. It also turns off the buffer removal of the timing repairs and leaves out the step that clones each clock inverter next to its loads and deletes the designed one. The flow still adds its own buffers, and `make block-check` fails when an instance of the netlist is missing from the final database.
 
