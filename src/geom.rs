@@ -57,6 +57,11 @@ impl Rect {
         }
     }
 
+    /// The mirror image across the line x = y.
+    pub fn transposed(&self) -> Rect {
+        Rect { x0: self.y0, y0: self.x0, x1: self.y1, y1: self.x1 }
+    }
+
     pub fn overlaps(&self, other: &Rect) -> bool {
         self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }

@@ -217,6 +217,8 @@ pub fn route(
         }
     }
 
+    let apart = same_net_contacts(&pieces, dims);
+
     // Every net takes its cheapest tree while the others' metal only costs more, and pieces that
     // stay contested get dearer, until no two nets clash (negotiated congestion).
     let nets: Vec<String> = nets.into_iter().collect();
@@ -275,14 +277,18 @@ pub fn route(
         let open: Vec<bool> = (0..pieces.len())
             .map(|e| pieces[e].nets.contains(net) && !others.contains(&e) && !clashes[e].iter().any(|c| others.contains(c)))
             .collect();
-        let (mut m, var, edges) = model(name, net, &pieces, &open, &terminals, &ports)?;
+        let (mut m, var, edges) = model(name, net, &pieces, &open, &apart, &terminals, &ports)?;
         let mine: Vec<usize> = (0..terminals.len()).filter(|&t| &terminals[t].net == net).collect();
         let mut demands: BTreeMap<Node, i64> = mine[1..].iter().map(|&t| (Node::Terminal(t), 1)).collect();
         for &e in trees[n].iter().filter(|&&e| pieces[e].kind.is_access()) {
             *demands.entry(pieces[e].ends[0]).or_insert(0) += 1;
         }
         hint_tree(&mut m, &var, &edges, &trees[n], Node::Terminal(mine[0]), &demands);
-        let reply = solver.solve(&m, ROUTE_LIMIT, &["OPTIMAL", "FEASIBLE"])?;
+        // The negotiation's trees may hold two contacts of one net too close; only the model keeps them apart.
+        let reply = solver.solve(&m, ROUTE_LIMIT, &["OPTIMAL", "FEASIBLE", "INFEASIBLE"])?;
+        if reply.status == "INFEASIBLE" {
+            return Err(Unrouted::Unsettled(format!("{name}: {net} has no routing with its gate contacts Cnt.b apart among the pieces left to it")));
+        }
         solves.push(reply.record(&m.name, "route"));
         trees[n] = var.iter().filter(|(_, &v)| reply.value(v) != 0).map(|(&e, _)| e).collect();
         taken.extend(trees[n].iter().map(|&e| (e, net.clone())));
@@ -297,6 +303,26 @@ pub fn route(
     widen(&mut shapes, &drawn, width, dims).map_err(|why| Unrouted::Unsettled(format!("{name}: {why}")))?;
     shapes.sort();
     Ok(Routed { shapes, access, solves, rounds })
+}
+
+/// For each gate pad, the pads of other gates of its net whose contacts stand closer than Cnt.b.
+/// Pads that share one contact are merged and stay allowed together.
+fn same_net_contacts(pieces: &[Piece], dims: &Dims) -> Vec<Vec<usize>> {
+    let contact = |e: usize| match pieces[e].kind {
+        Kind::GatePad(g) => pieces[e].drawn.iter().find(|(layer, _)| *layer == Layer::Cont).map(|&(_, r)| (g, r)),
+        _ => None,
+    };
+    let pads: Vec<(usize, usize, Rect)> = (0..pieces.len()).filter_map(|e| contact(e).map(|(g, r)| (e, g, r))).collect();
+    let mut apart = vec![Vec::new(); pieces.len()];
+    for (i, &(e, g, r)) in pads.iter().enumerate() {
+        for &(f, h, q) in &pads[i + 1..] {
+            if g != h && r != q && pieces[e].nets == pieces[f].nets && too_close(&r, &q, dims.cnt_space) {
+                apart[e].push(f);
+                apart[f].push(e);
+            }
+        }
+    }
+    apart
 }
 
 /// Fill between two shapes of one net that face each other closer than their layer's spacing,
@@ -316,12 +342,16 @@ fn bridges(routed: &[(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], ac
             }
             let (x0, x1) = (a.x0.max(b.x0), a.x1.min(b.x1));
             let (y0, y1) = (a.y0.max(b.y0), a.y1.min(b.y1));
+            let least = layer_width(dims, layer);
             let fills: Vec<Vec<Rect>> = if x0 < x1 {
-                vec![vec![Rect::new(x0, y1, x1, y0)]]
+                straight_fills(&a, &b, least, dims)
             } else if y0 < y1 {
-                vec![vec![Rect::new(x1, y0, x0, y1)]]
+                straight_fills(&a.transposed(), &b.transposed(), least, dims)
+                    .into_iter()
+                    .map(|fill| fill.iter().map(Rect::transposed).collect())
+                    .collect()
             } else {
-                corner_fills(&a, &b, layer_width(dims, layer), dims)
+                corner_fills(&a, &b, least, dims)
             };
             // poly that reached Activ would widen or add a gate
             let clear = |fill: &Vec<Rect>| {
@@ -337,6 +367,40 @@ fn bridges(routed: &[(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], ac
         }
     }
     Ok(out)
+}
+
+/// Ways to join two rectangles that face each other across a gap in y, least added area first.
+/// A fill narrower than the layer's least width (M1.a) would be a neck of its own, so a narrow
+/// overlap takes a fill of the least width, and a shape that ends inside such a fill is carried
+/// on to the fill's end over the least width beside the gap.
+fn straight_fills(a: &Rect, b: &Rect, least: i64, dims: &Dims) -> Vec<Vec<Rect>> {
+    let (lower, upper) = if a.y1 <= b.y0 { (a, b) } else { (b, a) };
+    let (x0, x1) = (lower.x0.max(upper.x0), lower.x1.min(upper.x1));
+    if x1 - x0 >= least {
+        return vec![vec![Rect::new(x0, lower.y1, x1, upper.y0)]];
+    }
+    let (left, right) = (lower.x0.min(upper.x0), lower.x1.max(upper.x1));
+    let mut fills: Vec<(i64, Vec<Rect>)> = Vec::new();
+    let mut start = (x1 - least).max(left);
+    while start <= x0 && start + least <= right {
+        let end = start + least;
+        let mut fill = vec![Rect::new(start, lower.y1, end, upper.y0)];
+        for (shape, below) in [(lower, true), (upper, false)] {
+            let (y0, y1) = if below { ((shape.y1 - least).max(shape.y0), shape.y1) } else { (shape.y0, (shape.y0 + least).min(shape.y1)) };
+            if start < shape.x0 {
+                fill.push(Rect::new(start, y0, shape.x0, y1));
+            }
+            if shape.x1 < end {
+                fill.push(Rect::new(shape.x1, y0, end, y1));
+            }
+        }
+        let mut with: Vec<Rect> = fill.clone();
+        with.extend([*lower, *upper]);
+        fills.push((union_area(&with), fill));
+        start += dims.grid;
+    }
+    fills.sort_by_key(|(area, fill)| (*area, fill[0].x0));
+    fills.into_iter().map(|(_, fill)| fill).collect()
 }
 
 /// Ways to join two rectangles that face each other across a corner: a square over both
@@ -358,9 +422,10 @@ fn corner_fills(a: &Rect, b: &Rect, width: i64, dims: &Dims) -> Vec<Vec<Rect>> {
     ]
 }
 
-/// Grow the longest rectangle of a routed island of Metal1 or Metal2 that falls short of the
+/// Grow the longest routed rectangle of an island of Metal1 or Metal2 that falls short of the
 /// layer's least area (M1.d, M2.d), by the least area that keeps clear of other nets. An island
-/// that touches a contact stack or a rail is large enough already.
+/// is measured with the contact stacks and rails that it touches, and grows by whole grid steps
+/// at each end so that its edges stay on the grid.
 fn widen(routed: &mut [(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], width: i64, dims: &Dims) -> Result<(), String> {
     for (layer, least) in [(Layer::Metal1, dims.m1_area), (Layer::Metal2, dims.m2_area)] {
         let space = spacing(dims, layer);
@@ -393,10 +458,13 @@ fn widen(routed: &mut [(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], 
         for group in members.values() {
             let rects: Vec<Rect> = group.iter().map(|&k| all[k].0).collect();
             let area = union_area(&rects);
-            if area >= least || group.iter().any(|&k| all[k].2.is_none()) {
+            let routed_members = group.iter().filter(|&&k| all[k].2.is_some());
+            let Some(&longest) = routed_members.max_by_key(|&&k| (all[k].0.width().max(all[k].0.height()), all[k].0.x0, all[k].0.y0)) else {
+                continue;
+            };
+            if area >= least {
                 continue;
             }
-            let &longest = group.iter().max_by_key(|&&k| (all[k].0.width().max(all[k].0.height()), all[k].0.x0, all[k].0.y0)).unwrap();
             let (rect, net) = (all[longest].0, all[longest].1.clone());
             let along_x = rect.width() >= rect.height();
             let thickness = rect.width().min(rect.height());
@@ -411,11 +479,12 @@ fn widen(routed: &mut [(Layer, Rect, String)], fixed: &[(Layer, Rect, String)], 
             // the least added length along the rectangle and across it, split between its ends as room allows
             let steps = least / thickness / dims.grid + 1;
             let mut longer: Option<Rect> = None;
+            let g = dims.grid;
+            let splits = |n: i64| [(n, 0), (0, n), (n / 2, n - n / 2), (n - n / 2, n / 2)].map(|(one, other)| (one * g, other * g));
             for along in 0..=steps {
                 for across in 0..=steps {
-                    let (a, c) = (along * dims.grid, across * dims.grid);
-                    for (start, end) in [(a, 0), (0, a), (a / 2, a - a / 2)] {
-                        for (below, above) in [(c, 0), (0, c), (c / 2, c - c / 2)] {
+                    for (start, end) in splits(along) {
+                        for (below, above) in splits(across) {
                             let grown = if along_x {
                                 Rect::new(rect.x0 - start, rect.y0 - below, rect.x1 + end, rect.y1 + above)
                             } else {
@@ -737,12 +806,13 @@ fn poly_fits(poly: &[Rect], own: &[usize], devices: &Devices, dims: &Dims) -> bo
 
 /// The model of one net over its open pieces: a flow of one unit from its root terminal to each
 /// other terminal and each chosen access point, at least two access points for a pin, at most
-/// one contact a gate, and the least cost.
+/// one contact a gate, same-net contacts Cnt.b apart, and the least cost.
 fn model(
     name: &str,
     net: &str,
     pieces: &[Piece],
     open: &[bool],
+    apart: &[Vec<usize>],
     terminals: &[Terminal],
     ports: &[String],
 ) -> Result<(Model, BTreeMap<usize, usize>, Vec<Edge>), String> {
@@ -786,6 +856,13 @@ fn model(
     }
     for lits in pads.values().filter(|l| l.len() > 1) {
         m.at_most_one(lits);
+    }
+    for (&e, &v) in &var {
+        for f in apart[e].iter().filter(|&&f| f > e) {
+            if let Some(&w) = var.get(f) {
+                m.clause(&[Lit::Neg(v), Lit::Neg(w)]);
+            }
+        }
     }
 
     let gate_terminal = |g: usize| mine.iter().copied().find(|&t| terminals[t].gate == Some(g)).unwrap();
@@ -1069,7 +1146,8 @@ mod tests {
         pieces.extend(kinds.iter().enumerate().map(|(k, kind)| landing(k + 1, kind)));
         let terminals = vec![Terminal { net: "A".into(), nodes: vec![(0, 0)], gate: None, x: 0 }];
         let open = vec![true; pieces.len()];
-        model("pins", "A", &pieces, &open, &terminals, &["A".to_string()]).map(|(m, _, _)| m)
+        let apart = vec![Vec::new(); pieces.len()];
+        model("pins", "A", &pieces, &open, &apart, &terminals, &["A".to_string()]).map(|(m, _, _)| m)
     }
 
     #[test]
@@ -1144,7 +1222,7 @@ mod tests {
         let mut short = vec![metal(Layer::Metal1, 1000, 1000, 1300, 1295, "a")];
         widen(&mut short, &[], 5000, &k.dims).unwrap();
         assert!(short[0].1.width() * short[0].1.height() >= k.dims.m1_area, "{:?}", short[0].1);
-        // an island on a contact stack is left alone
+        // an island on a contact stack of 0.08 um2 has enough with it
         let mut touching = vec![metal(Layer::Metal1, 1000, 1000, 1260, 1210, "a")];
         let stack = [metal(Layer::Metal1, 1000, 500, 1160, 1000, "a")];
         widen(&mut touching, &stack, 5000, &k.dims).unwrap();
@@ -1159,5 +1237,174 @@ mod tests {
         ];
         let err = widen(&mut boxed, &walls, 5000, &k.dims).unwrap_err();
         assert!(err.contains("below its least area"), "{err}");
+    }
+
+    /// Other-net walls round a 300 nm long pad at the Metal1 space, with `room` nm to spare above and below.
+    fn walls_round(y0: i64, y1: i64, room: i64) -> Vec<(Layer, Rect, String)> {
+        vec![
+            metal(Layer::Metal1, 640, 400, 820, 1900, "b"),
+            metal(Layer::Metal1, 1480, 400, 1660, 1900, "b"),
+            metal(Layer::Metal1, 640, y0 - room - 180 - 180, 1660, y0 - room - 180, "b"),
+            metal(Layer::Metal1, 640, y1 + room + 180, 1660, y1 + room + 180 + 180, "b"),
+        ]
+    }
+
+    fn on_grid(r: &Rect, grid: i64) -> bool {
+        [r.x0, r.y0, r.x1, r.y1].iter().all(|v| v % grid == 0)
+    }
+
+    #[test]
+    fn island_grows_by_whole_grid_steps_at_each_end() {
+        let k = kit();
+        let g = k.dims.grid;
+        // 0.300 x 0.215 needs 85 nm across, 17 steps, with room for 9 steps on either side only
+        let mut odd = vec![metal(Layer::Metal1, 1000, 1000, 1300, 1215, "a")];
+        widen(&mut odd, &walls_round(1000, 1215, 9 * g), 5000, &k.dims).unwrap();
+        let grown = odd[0].1;
+        assert!(on_grid(&grown, g), "{grown:?}");
+        assert_eq!((grown.x0, grown.x1, grown.height()), (1000, 1300, 300), "{grown:?}");
+        assert!(grown.y0 >= 1000 - 9 * g && grown.y1 <= 1215 + 9 * g, "{grown:?}");
+        // 0.300 x 0.210 needs 90 nm, 18 steps, 9 on each side
+        let mut even = vec![metal(Layer::Metal1, 1000, 1000, 1300, 1210, "a")];
+        widen(&mut even, &walls_round(1000, 1210, 9 * g), 5000, &k.dims).unwrap();
+        assert_eq!(even[0].1, Rect::new(1000, 1000 - 9 * g, 1300, 1210 + 9 * g));
+        // one step less room than the odd pad needs fails
+        let mut tight = vec![metal(Layer::Metal1, 1000, 1000, 1300, 1215, "a")];
+        let err = widen(&mut tight, &walls_round(1000, 1215, 8 * g), 5000, &k.dims).unwrap_err();
+        assert!(err.contains("below its least area"), "{err}");
+    }
+
+    #[test]
+    fn island_is_measured_with_the_stack_it_touches() {
+        let k = kit();
+        // a 0.290 x 0.190 Via1 landing over the top of a 0.160 wide stack: 89500 nm2 together, or 90300 with the stack 5 nm longer
+        let landing = || vec![metal(Layer::Metal1, 1000, 1300, 1290, 1490, "a")];
+        let stack = |y0: i64| [metal(Layer::Metal1, 1000, y0, 1160, 1400, "a")];
+        let union = |routed: &[(Layer, Rect, String)], fixed: &[(Layer, Rect, String)]| {
+            union_area(&routed.iter().chain(fixed).map(|m| m.1).collect::<Vec<_>>())
+        };
+        let mut short = landing();
+        assert_eq!(union(&short, &stack(1085)), k.dims.m1_area - 500);
+        widen(&mut short, &stack(1085), 5000, &k.dims).unwrap();
+        assert!(union(&short, &stack(1085)) >= k.dims.m1_area, "{short:?}");
+        assert!(on_grid(&short[0].1, k.dims.grid) && short[0].1.contains(&landing()[0].1), "{short:?}");
+        let mut enough = landing();
+        assert_eq!(union(&enough, &stack(1080)), k.dims.m1_area + 300);
+        widen(&mut enough, &stack(1080), 5000, &k.dims).unwrap();
+        assert_eq!(enough, landing());
+        // with a shorter routed stub on the landing, the landing grows in either order
+        let stub = metal(Layer::Metal1, 1000, 1490, 1160, 1500, "a");
+        let mut forward = vec![landing()[0].clone(), stub.clone()];
+        assert_eq!(union(&forward, &stack(1095)), k.dims.m1_area - 500);
+        widen(&mut forward, &stack(1095), 5000, &k.dims).unwrap();
+        assert_eq!(forward[1], stub);
+        assert_ne!(forward[0], landing()[0]);
+        let mut backward = vec![stub.clone(), landing()[0].clone()];
+        widen(&mut backward, &stack(1095), 5000, &k.dims).unwrap();
+        assert_eq!(backward, vec![forward[1].clone(), forward[0].clone()]);
+    }
+
+    #[test]
+    fn narrow_overlap_takes_a_fill_of_the_least_width() {
+        let k = kit();
+        // overlap of 155 nm across a 100 nm gap, one grid step below M1.a
+        let a = metal(Layer::Metal1, 0, 0, 400, 300, "a");
+        let b = metal(Layer::Metal1, 245, 400, 700, 700, "a");
+        let fill = bridges(&[a.clone(), b.clone()], &[], &[], &k.dims).unwrap();
+        // b ends inside the fill and is carried on to its left end
+        assert_eq!(fill, vec![metal(Layer::Metal1, 240, 300, 400, 400, "a"), metal(Layer::Metal1, 240, 400, 245, 560, "a")]);
+        assert_eq!(bridges(&[b.clone(), a.clone()], &[], &[], &k.dims).unwrap(), fill);
+        // the same gap turned on its side fills alike
+        let side = |m: &(Layer, Rect, String)| (m.0, m.1.transposed(), m.2.clone());
+        let turned = bridges(&[side(&a), side(&b)], &[], &[], &k.dims).unwrap();
+        assert_eq!(turned, fill.iter().map(side).collect::<Vec<_>>());
+        // an overlap of exactly M1.a is filled as it stands
+        let wide = metal(Layer::Metal1, 240, 400, 700, 700, "a");
+        assert_eq!(bridges(&[a.clone(), wide], &[], &[], &k.dims).unwrap(), vec![metal(Layer::Metal1, 240, 300, 400, 400, "a")]);
+    }
+
+    #[test]
+    fn shape_ending_inside_the_fill_is_carried_clear_of_other_nets() {
+        let k = kit();
+        let a = metal(Layer::Metal1, 0, 0, 400, 300, "a");
+        let b = metal(Layer::Metal1, 245, 400, 700, 700, "a");
+        // another net 179 nm left of the carry of b, so a is carried instead
+        let other = metal(Layer::Metal1, 0, 420, 61, 600, "c");
+        let fill = bridges(&[a.clone(), b.clone()], std::slice::from_ref(&other), &[], &k.dims).unwrap();
+        assert_eq!(fill, vec![metal(Layer::Metal1, 245, 300, 405, 400, "a"), metal(Layer::Metal1, 400, 140, 405, 300, "a")]);
+        assert!(fill.iter().all(|f| !too_close(&f.1, &other.1, k.dims.m1_space)), "{fill:?}");
+        // with that net one step further away the cheaper carry on the left comes back
+        let further = metal(Layer::Metal1, 0, 420, 60, 600, "c");
+        let fill = bridges(&[a, b], &[further], &[], &k.dims).unwrap();
+        assert_eq!(fill[1], metal(Layer::Metal1, 240, 400, 245, 560, "a"));
+    }
+
+    /// A gate pad of gate `gate` on net `net` with its contact's lower left corner at x.
+    fn pad(gate: usize, net: &str, x: i64, node: usize, cnt: i64) -> Piece {
+        Piece {
+            kind: Kind::GatePad(gate),
+            ends: vec![Node::M1(node, 0)],
+            drawn: vec![(Layer::Cont, Rect::new(x, 0, x + cnt, cnt))],
+            reserved: vec![],
+            cost: 1,
+            nets: vec![net.into()],
+        }
+    }
+
+    #[test]
+    fn same_net_contacts_keep_cnt_b_or_merge() {
+        let k = kit();
+        let (cnt, space, g) = (k.dims.cnt, k.dims.cnt_space, k.dims.grid);
+        let pieces = vec![
+            pad(0, "CLK", 0, 0, cnt),
+            pad(1, "CLK", cnt + space - g, 1, cnt),
+            pad(2, "CLK", 2 * (cnt + space) - g, 2, cnt),
+            pad(3, "CLK", 0, 3, cnt),
+            pad(0, "CLK", 10 * cnt, 4, cnt),
+            pad(4, "D", cnt + space - g, 5, cnt),
+        ];
+        let apart = same_net_contacts(&pieces, &k.dims);
+        // one step closer than Cnt.b is apart, exactly Cnt.b is not; a shared contact merges
+        assert_eq!(apart[0], vec![1]);
+        assert_eq!(apart[1], vec![0, 3]);
+        assert_eq!(apart[3], vec![1]);
+        assert!(apart[2].is_empty() && apart[4].is_empty() && apart[5].is_empty(), "{apart:?}");
+    }
+
+    #[test]
+    fn a_net_never_takes_two_contacts_closer_than_cnt_b() {
+        let k = kit();
+        let (cnt, space, g) = (k.dims.cnt, k.dims.cnt_space, k.dims.grid);
+        // gates 0 and 1 of CLK: the near pads are cheapest, gate 1 also has a far pad
+        let wire = |a: usize, b: usize, cost: i64| Piece {
+            kind: Kind::Wire,
+            ends: vec![Node::M1(a, 0), Node::M1(b, 0)],
+            drawn: vec![],
+            reserved: vec![],
+            cost,
+            nets: vec!["CLK".into()],
+        };
+        let mut far = pad(1, "CLK", 3 * (cnt + space), 2, cnt);
+        far.cost = 5;
+        let pieces = vec![pad(0, "CLK", 0, 0, cnt), pad(1, "CLK", cnt + space - g, 1, cnt), far, wire(0, 1, 1), wire(1, 2, 1)];
+        let terminals = vec![
+            Terminal { net: "CLK".into(), nodes: vec![], gate: Some(0), x: 0 },
+            Terminal { net: "CLK".into(), nodes: vec![], gate: Some(1), x: 400 },
+        ];
+        let open = vec![true; pieces.len()];
+        let apart = same_net_contacts(&pieces, &k.dims);
+        // the cheap tree takes both near pads, and the model's answer does not
+        let tree = grow("CLK", &pieces, &open, &terminals, &[], &|e| pieces[e].cost).unwrap();
+        assert!(tree.contains(&0) && tree.contains(&1), "{tree:?}");
+        let (mut m, var, edges) = model("contacts", "CLK", &pieces, &open, &apart, &terminals, &[]).unwrap();
+        hint_tree(&mut m, &var, &edges, &tree, Node::Terminal(0), &BTreeMap::from([(Node::Terminal(1), 1)]));
+        let solver = crate::solver::tests::solver("same_net_contacts");
+        let reply = solver.solve(&m, ROUTE_LIMIT, &["OPTIMAL", "FEASIBLE"]).unwrap();
+        assert_eq!((reply.value(var[&0]), reply.value(var[&1]), reply.value(var[&2])), (1, 0, 1));
+        // without the far pad the two gates cannot both have contacts
+        let near: Vec<Piece> = [0, 1, 3].iter().map(|&e| pieces[e].clone()).collect();
+        let apart = same_net_contacts(&near, &k.dims);
+        let (m, _, _) = model("contacts_near", "CLK", &near, &vec![true; near.len()], &apart, &terminals, &[]).unwrap();
+        assert_eq!(solver.solve(&m, ROUTE_LIMIT, &["OPTIMAL", "FEASIBLE", "INFEASIBLE"]).unwrap().status, "INFEASIBLE");
     }
 }
