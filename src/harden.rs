@@ -418,9 +418,8 @@ fn figure(name: &str, value: impl std::fmt::Display) -> (String, String) {
     (name.to_string(), value.to_string())
 }
 
-/// Run a bench, given its kind and arguments, on the pool, and return its figures and run count.
-pub fn run(bench: &Bench, kind: &str, arguments: &[String]) -> Result<(Figures, usize), String> {
-    let workers = spice::workers();
+/// Run a bench, given its kind and arguments, on a pool of `workers`, and return its figures and run count.
+pub fn run(bench: &Bench, kind: &str, arguments: &[String], workers: usize) -> Result<(Figures, usize), String> {
     let s = &bench.settings;
     let latch = &bench.latch;
     match kind {

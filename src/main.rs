@@ -20,7 +20,7 @@ use place::Nearest;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: ectal build [--from DIR] [CELL ...] | ectal place [--from DIR] CELL ... | ectal views CELL ... | ectal bench seu|pair|hold|edge|second CELL [NODE ... CHARGE ... | NODE VALUE] | ectal template";
+const USAGE: &str = "usage: ectal build [--from DIR] [CELL ...] | ectal place [--from DIR] CELL ... | ectal views [--jobs N] CELL ... | ectal bench [--jobs N] seu|pair|hold|edge|second CELL [NODE ... CHARGE ... | NODE VALUE] | ectal template";
 
 struct Project {
     root: PathBuf,
@@ -84,7 +84,7 @@ impl Project {
     }
 
     /// Liberty at every corner and Verilog for each cell, from its extracted netlist
-    fn views(&self, names: &[String]) -> Result<(), String> {
+    fn views(&self, names: &[String], workers: usize) -> Result<(), String> {
         let start = std::time::Instant::now();
         let root = &self.root;
         let library = views::Library::load(&root.join("benches/views.toml"))?;
@@ -105,8 +105,8 @@ impl Project {
                 jobs.push(Box::new(move || bench.run(job)));
             }
         }
-        let workers = spice::workers();
         let count = jobs.len();
+        let workers = workers.min(count.max(1));
         let results = spice::pool(jobs, workers);
         let mut found = Vec::new();
         let mut failures = Vec::new();
@@ -194,7 +194,7 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
 }
 
 /// A hardening bench as signoff runs it, in the folder and with the header and netlist that it gives
-fn bench(root: &Path, kind: &str, cell: &str, arguments: &[String]) -> Result<(), String> {
+fn bench(root: &Path, kind: &str, cell: &str, arguments: &[String], workers: usize) -> Result<(), String> {
     let start = std::time::Instant::now();
     let variable = |name: &str| std::env::var(name).map_err(|_| format!("{name} is not set; signoff runs this bench"));
     let pdk_root = PathBuf::from(variable("PDK_ROOT")?);
@@ -211,7 +211,7 @@ fn bench(root: &Path, kind: &str, cell: &str, arguments: &[String]) -> Result<()
         spiceinit: spice::spiceinit(&pdk_root)?,
         pdk_root,
     };
-    let (figures, runs) = harden::run(&bench, kind, arguments)?;
+    let (figures, runs) = harden::run(&bench, kind, arguments, workers)?;
     for (name, value) in figures {
         println!("{name} = {value}");
     }
@@ -220,14 +220,45 @@ fn bench(root: &Path, kind: &str, cell: &str, arguments: &[String]) -> Result<()
     Ok(())
 }
 
+/// The command line with the options that follow the command taken out
+#[derive(Debug, PartialEq)]
+struct Line {
+    words: Vec<String>,
+    from: Option<String>,
+    jobs: Option<String>,
+}
+
+fn parse(args: &[String]) -> Result<Line, String> {
+    let mut line = Line { words: args.to_vec(), from: None, jobs: None };
+    while let Some(option) = line.words.get(1).cloned() {
+        let slot = match option.as_str() {
+            "--from" => &mut line.from,
+            "--jobs" => &mut line.jobs,
+            _ => break,
+        };
+        if slot.is_some() {
+            return Err(format!("{option} is given twice"));
+        }
+        let value = line.words.get(2).ok_or_else(|| format!("{option} needs a value; {USAGE}"))?;
+        *slot = Some(value.clone());
+        line.words.drain(1..3);
+    }
+    if let Some(word) = line.words.iter().skip(1).find(|w| w.starts_with("--")) {
+        return Err(format!("{word}: options go right after the command; {USAGE}"));
+    }
+    let ngspice = matches!(line.words.first().map(String::as_str), Some("views" | "bench"));
+    if line.jobs.is_some() && !ngspice {
+        return Err("--jobs is for ectal views and ectal bench, the commands that run ngspice".to_string());
+    }
+    Ok(line)
+}
+
 fn run(args: &[String]) -> Result<(), String> {
+    let Line { words: args, from, jobs } = parse(args)?;
     let root = std::env::current_dir().map_err(|e| e.to_string())?;
     let mut project = Project::open(&root)?;
-    let mut args = args.to_vec();
-    if args.get(1).map(String::as_str) == Some("--from") {
-        let dir = args.get(2).ok_or_else(|| USAGE.to_string())?;
+    if let Some(dir) = from {
         project.cells = root.join(dir);
-        args.drain(1..3);
     }
     match args.first().map(String::as_str) {
         Some("template") => {
@@ -244,8 +275,8 @@ fn run(args: &[String]) -> Result<(), String> {
             );
             Ok(())
         }
-        Some("views") if args.len() > 1 => project.views(&args[1..]),
-        Some("bench") if args.len() > 2 => bench(&root, &args[1], &args[2], &args[3..]),
+        Some("views") if args.len() > 1 => project.views(&args[1..], spice::workers(jobs.as_deref())?),
+        Some("bench") if args.len() > 2 => bench(&root, &args[1], &args[2], &args[3..], spice::workers(jobs.as_deref())?),
         Some(command @ ("build" | "place")) => {
             let names = if args.len() > 1 { args[1..].to_vec() } else if command == "build" { project.cells()? } else { Vec::new() };
             if names.is_empty() {
@@ -278,5 +309,44 @@ fn main() -> ExitCode {
             eprintln!("ectal: {e}");
             ExitCode::FAILURE
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn words(line: &str) -> Vec<String> {
+        line.split(' ').map(str::to_string).collect()
+    }
+
+    #[test]
+    fn options_follow_the_command_in_either_order() {
+        let line = parse(&words("bench --jobs 2 seu ectal_dice_1")).unwrap();
+        assert_eq!(line, Line { words: words("bench seu ectal_dice_1"), from: None, jobs: Some("2".to_string()) });
+        let line = parse(&words("views --from cells --jobs 1 ectal_inv_1")).unwrap();
+        assert_eq!((line.from.as_deref(), line.jobs.as_deref()), (Some("cells"), Some("1")));
+        assert_eq!(line.words, words("views ectal_inv_1"));
+        let line = parse(&words("build --from cells")).unwrap();
+        assert_eq!((line.words, line.from.as_deref(), line.jobs), (words("build"), Some("cells"), None));
+    }
+
+    #[test]
+    fn a_misplaced_or_missing_option_fails_named() {
+        assert!(parse(&words("views --jobs")).unwrap_err().starts_with("--jobs needs a value"));
+        assert!(parse(&words("views ectal_inv_1 --jobs 2")).unwrap_err().starts_with("--jobs: options go right after the command"));
+        assert!(parse(&words("views --jobs=2 ectal_inv_1")).unwrap_err().starts_with("--jobs=2: options go"));
+        assert_eq!(parse(&words("views --jobs 1 --jobs 2 ectal_inv_1")).unwrap_err(), "--jobs is given twice");
+        assert!(parse(&words("build --jobs 2 ectal_inv_1")).unwrap_err().contains("ngspice"));
+    }
+
+    #[test]
+    fn the_option_value_reaches_the_pool_size() {
+        let line = parse(&words("views --jobs 0 ectal_inv_1")).unwrap();
+        assert_eq!(spice::workers(line.jobs.as_deref()).unwrap_err(), "--jobs 0: the pool needs at least one worker");
+        let line = parse(&words("bench --jobs two seu ectal_dice_1")).unwrap();
+        assert_eq!(spice::workers(line.jobs.as_deref()).unwrap_err(), "--jobs \"two\" is not a worker count");
+        let line = parse(&words("bench --jobs 3 seu ectal_dice_1")).unwrap();
+        assert_eq!(spice::workers(line.jobs.as_deref()), Ok(3));
     }
 }

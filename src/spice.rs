@@ -199,9 +199,30 @@ pub fn pool<T: Send>(jobs: Vec<Box<dyn FnOnce() -> T + Send + '_>>, workers: usi
     results.into_iter().map(|r| r.into_inner().unwrap().unwrap()).collect()
 }
 
-/// As many workers as the machine has cores.
-pub fn workers() -> usize {
-    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+/// The pool size from `--jobs`, else from ECTAL_JOBS, else the machine's cores.
+pub fn workers(option: Option<&str>) -> Result<usize, String> {
+    let variable = match (option, std::env::var("ECTAL_JOBS")) {
+        (Some(_), _) | (None, Err(std::env::VarError::NotPresent)) => None,
+        (None, Ok(value)) => Some(value),
+        (None, Err(std::env::VarError::NotUnicode(value))) => return Err(format!("ECTAL_JOBS {value:?} is not a worker count")),
+    };
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    pool_size(option, variable.as_deref(), cores)
+}
+
+/// The pool size from the option's value, else the variable's, else the cores. An empty
+/// variable fails like a garbled one, since it was most likely meant to be set.
+fn pool_size(option: Option<&str>, variable: Option<&str>, cores: usize) -> Result<usize, String> {
+    let count = |name: &str, value: &str| match value.parse::<usize>() {
+        Ok(0) => Err(format!("{name} {value}: the pool needs at least one worker")),
+        Ok(n) if value.bytes().all(|b| b.is_ascii_digit()) => Ok(n),
+        _ => Err(format!("{name} {value:?} is not a worker count")),
+    };
+    match (option, variable) {
+        (Some(value), _) => count("--jobs", value),
+        (None, Some(value)) => count("ECTAL_JOBS", value),
+        (None, None) => Ok(cores),
+    }
 }
 
 #[cfg(test)]
@@ -246,6 +267,48 @@ mod tests {
     fn the_pool_keeps_the_order_of_its_jobs() {
         let jobs: Vec<Box<dyn FnOnce() -> usize + Send>> = (0..20usize).map(|i| Box::new(move || i * i) as Box<dyn FnOnce() -> usize + Send>).collect();
         assert_eq!(pool(jobs, 3), (0..20).map(|i| i * i).collect::<Vec<_>>());
+    }
+
+    #[test]
+    fn one_worker_runs_every_job_on_one_thread() {
+        let workers = pool_size(None, Some("1"), 8).unwrap();
+        assert_eq!(workers, 1);
+        let jobs: Vec<Box<dyn FnOnce() -> std::thread::ThreadId + Send>> =
+            (0..20).map(|_| Box::new(|| std::thread::current().id()) as Box<dyn FnOnce() -> std::thread::ThreadId + Send>).collect();
+        let threads: std::collections::BTreeSet<String> = pool(jobs, workers).iter().map(|id| format!("{id:?}")).collect();
+        assert_eq!(threads.len(), 1);
+        // three jobs that wait for each other finish only on three threads at once
+        let meeting = std::sync::Barrier::new(3);
+        let jobs: Vec<Box<dyn FnOnce() -> std::thread::ThreadId + Send + '_>> = (0..3)
+            .map(|_| {
+                Box::new(|| {
+                    meeting.wait();
+                    std::thread::current().id()
+                }) as Box<dyn FnOnce() -> std::thread::ThreadId + Send + '_>
+            })
+            .collect();
+        let threads: std::collections::BTreeSet<String> = pool(jobs, 3).iter().map(|id| format!("{id:?}")).collect();
+        assert_eq!(threads.len(), 3);
+    }
+
+    #[test]
+    fn the_pool_size_comes_from_the_option_then_the_variable_then_the_cores() {
+        assert_eq!(pool_size(None, None, 8), Ok(8));
+        assert_eq!(pool_size(None, Some("3"), 8), Ok(3));
+        assert_eq!(pool_size(Some("2"), Some("5"), 8), Ok(2));
+        assert_eq!(pool_size(Some("5"), Some("2"), 8), Ok(5));
+        assert_eq!(pool_size(Some("12"), None, 8), Ok(12));
+        assert_eq!(pool_size(Some("1"), Some("abc"), 8), Ok(1));
+    }
+
+    #[test]
+    fn a_bad_pool_size_fails_named() {
+        assert_eq!(pool_size(Some("0"), None, 8).unwrap_err(), "--jobs 0: the pool needs at least one worker");
+        assert_eq!(pool_size(None, Some("0"), 8).unwrap_err(), "ECTAL_JOBS 0: the pool needs at least one worker");
+        for value in ["two", "-1", "3x", "", "+3", " 3", "99999999999999999999999"] {
+            assert_eq!(pool_size(Some(value), Some("2"), 8).unwrap_err(), format!("--jobs {value:?} is not a worker count"));
+            assert_eq!(pool_size(None, Some(value), 8).unwrap_err(), format!("ECTAL_JOBS {value:?} is not a worker count"));
+        }
     }
 
     #[test]

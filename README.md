@@ -7,7 +7,7 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 | command | what it does |
 |---|---|
 | `make` | builds every view of the cells in the Makefile's CELLS, which are those of signoff/ectal.toml, one make job a cell (`make -j` builds them side by side), runs our own checks of the built cells (`make checks`), builds the block, and then runs `signoff run signoff/ectal.toml` |
-| `make characterise` | has signoff extract every built cell (build/extracted), then characterises them at the corners of the specification into build/lib/CORNER/CELL.lib and build/verilog/CELL.v, on one ngspice worker a core |
+| `make characterise` | has signoff extract every built cell (build/extracted), then characterises them at the corners of the specification into build/lib/CORNER/CELL.lib and build/verilog/CELL.v, on a pool of ngspice workers. The pool's size comes from `--jobs N`, else ECTAL_JOBS, else the cores. make passes no `--jobs`, so ECTAL_JOBS sets it here and for the hardening benches that signoff starts, which inherit it |
 | `make block` | writes our OpenROAD-flow-scripts platform to build/platform/ectal and places and routes the demonstration block (doc/block.md) into build/block |
 | `make block-timing` | prints OpenSTA's setup and hold at every endpoint of the routed block, at tt and ss |
 | `make shuttle` | adds the kit's fill to the routed block and runs the kit's DRC with its density rules, in a new folder under build/shuttle; `SHUTTLE_FLAGS="--report doc/shuttle.md"` writes the report |
@@ -35,7 +35,7 @@ Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF O
 
 | path | contents |
 |---|---|
-| src/ | the Rust core and its `ectal` command (`ectal build [--from DIR] [CELL ...]`, `ectal place [--from DIR] CELL ...` for a placement alone, `ectal views CELL ...` for the Liberty and Verilog views, `ectal bench seu|pair|hold|edge CELL ...` for the hardening benches that signoff runs, `ectal template`) |
+| src/ | the Rust core and its `ectal` command (`ectal build [--from DIR] [CELL ...]`, `ectal place [--from DIR] CELL ...` for a placement alone, `ectal views [--jobs N] CELL ...` for the Liberty and Verilog views, `ectal bench [--jobs N] seu|pair|hold|edge|second CELL ...` for the hardening benches that signoff runs, `ectal template`) |
 | solver/cpsat.py | the shim that solves one CP-SAT model with ortools |
 | template/ectal12t.toml | the template, checked against the kit's rule values at every build |
 | cells/ | CELL.cdl and CELL.toml for every cell |
