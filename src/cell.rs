@@ -20,6 +20,8 @@ pub struct Built {
     pub nearest: Option<Nearest>,
     /// Placement orders tried until one routed
     pub orders: usize,
+    /// Activ beside each gate with its net, as drawn
+    pub sides: Vec<(String, Rect)>,
 }
 
 pub fn build(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<Built, String> {
@@ -35,7 +37,7 @@ pub fn build(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims
             if cell.kind == "tap" {
                 tap_fills(&mut shapes, width, template, dims);
             }
-            Ok(Built { name: netlist.name.clone(), width, shapes, netlist, placement: None, routed: None, nearest: None, orders: 0 })
+            Ok(Built { name: netlist.name.clone(), width, shapes, netlist, placement: None, routed: None, nearest: None, orders: 0, sides: Vec::new() })
         }
         _ => logic(netlist, cell, template, dims, solver),
     }
@@ -87,9 +89,11 @@ fn first_routed(
 pub fn place_only(netlist: Netlist, cell: &CellFile, template: &Template, dims: &Dims, solver: &Solver) -> Result<Built, String> {
     cell.check_against(&netlist)?;
     let (_, placement) = Orders::first(&netlist.name, &netlist, cell, template, dims, solver)?;
-    let nearest = devices::build(&placement, &netlist, template, dims)?.nearest(cell);
+    let devices = devices::build(&placement, &netlist, template, dims)?;
+    let nearest = devices.nearest(cell);
     let (name, width) = (netlist.name.clone(), placement.width);
-    Ok(Built { name, width, shapes: Shapes::default(), netlist, placement: Some(placement), routed: None, nearest, orders: 1 })
+    let sides = devices.sides;
+    Ok(Built { name, width, shapes: Shapes::default(), netlist, placement: Some(placement), routed: None, nearest, orders: 1, sides })
 }
 
 /// Devices, routing and labels of a placed cell.
@@ -155,7 +159,8 @@ pub fn finish(
         shapes.add("metal1_pin", rect, net.as_deref());
     }
     shapes.normalise();
-    Ok(Built { name, width, shapes, netlist, placement: Some(placement), routed: Some(routed), nearest, orders: 1 })
+    let sides = devices.sides;
+    Ok(Built { name, width, shapes, netlist, placement: Some(placement), routed: Some(routed), nearest, orders: 1, sides })
 }
 
 /// Rails, guard rings with their contacts, wells, implants and the boundary.
@@ -398,7 +403,8 @@ pub mod tests {
                 return Err(Unrouted::Unsettled(format!("{name}: nets still clash")));
             }
             let width = placement.width;
-            Ok(Built { name: name.into(), width, shapes: Shapes::default(), netlist: netlist.clone(), placement: Some(placement), routed: None, nearest: None, orders: 0 })
+            let shapes = Shapes::default();
+            Ok(Built { name: name.into(), width, shapes, netlist: netlist.clone(), placement: Some(placement), routed: None, nearest: None, orders: 0, sides: Vec::new() })
         });
         (built, seen)
     }

@@ -1,0 +1,2 @@
+kind = "logic"
+shared_lines = 1
