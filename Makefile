@@ -11,7 +11,8 @@ BLOCK_RESULTS := build/block/work/results/ectal/ectal_demo/base
 
 .PHONY: all layouts place extracted characterise block block-check block-timing shuttle layout-check report-check lef-check verilog-check checks signoff test views bench-generator clean
 
-all: signoff
+# The shuttle check reads only the final GDS, so make -j runs it beside signoff
+all: signoff shuttle
 
 $(PYTHON): solver/requirements.txt
 	/usr/bin/python3 -m venv .venv
@@ -68,9 +69,13 @@ block-check: build/block/6_final.gds
 block-timing: build/block/6_final.gds
 	BLOCK_RESULTS=$(BLOCK_RESULTS) PLATFORM_DIR=$(PLATFORM) openroad -no_init -exit block/timing.tcl
 
-# The kit's fill and its DRC with density rules on the routed block, in a new folder under build/shuttle
+# The kit's fill and its DRC with density and antenna rules on the routed block, in a new folder under build/shuttle.
+# Its output goes to build/shuttle/shuttle.log and is printed whole when it ends, so that make -j does not
+# interleave it with signoff's.
 shuttle: build/block/6_final.gds
-	python3 scripts/shuttle.py build/block/6_final.gds $(SHUTTLE_FLAGS)
+	mkdir -p build/shuttle
+	python3 scripts/shuttle.py build/block/6_final.gds $(SHUTTLE_FLAGS) > build/shuttle/shuttle.log 2>&1; \
+	status=$$?; cat build/shuttle/shuttle.log; exit $$status
 
 # Stands in for signoff's spec items of the layout bench, which it cannot run yet (signoff/pending)
 layout-check: layouts

@@ -1,10 +1,11 @@
-"""Shuttle check of the routed block: the kit's fill, then the kit's DRC with density rules on.
+"""Shuttle check of the routed block: the kit's fill, then the kit's DRC with density and antenna rules on.
 
 We read the block GDS, take the layout of any cell that it leaves empty from our cell GDS, draw its
-die as its prBoundary, and add the kit's Activ, GatPoly, metal and TopMetal fill with its filler.py. The kit's run_drc.py then
-checks the filled layout with its main, density and maximal decks on one thread, each run in a new
-folder under build/shuttle. The check passes only when all three decks ran, the latch-up rules LU.a
-and LU.b among their rules, and their report counts no violation of any rule.
+die as its prBoundary, and add the kit's Activ, GatPoly, metal and TopMetal fill with its filler.py.
+The kit's run_drc.py then checks the filled layout with four decks on one thread, the main, density
+and maximal decks in one run and the antenna deck in a second, in a new folder under build/shuttle.
+The check passes only when all four decks ran, with the latch-up rules LU.a and LU.b and the 31
+antenna rules in their reports, and the reports count no violation of any rule.
 """
 
 import argparse
@@ -26,6 +27,13 @@ FILLER = "libs.tech/klayout/tech/scripts/filler.py"
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 DECKS = ("main", "density", "sg13g2_maximal")
 LATCH_UP = ("LU.a", "LU.b")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
+VIAS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
+ANTENNA = (
+    "Ant.a", "Ant.c", "Ant.g", "Ant.h", "Ant.i",
+    *(f"Ant.{rule}_{metal}" for metal in METALS for rule in "be"),
+    *(f"Ant.{rule}_{via}" for via in VIAS for rule in "df"),
+)
 EDGE_SEAL = (39, 0)
 DIE_AREA = (189, 4)
 PR_BOUNDARY = (189, 0)
@@ -191,6 +199,29 @@ def deck_rules(folder, stem, top):
     return rules
 
 
+def run_drc(python, kit, options, log):
+    """Runs the kit's run_drc.py with its output in LOG, and returns its exit status and time."""
+    start = time.monotonic()
+    with open(log, "w") as output:
+        run = subprocess.run([python, str(kit / RUN_DRC), *options], stdout=output, stderr=subprocess.STDOUT)
+    return run.returncode, time.monotonic() - start
+
+
+def antenna_counts(report, status, log):
+    """Violations of each rule in the antenna deck's report, which must name every rule of ANTENNA.
+
+    The antenna deck writes no completion line to its log and names only a few of its rules there,
+    so we take its report and run_drc.py's exit status as the only proof that it finished.
+    """
+    if not Path(report).is_file():
+        raise Failure(f"run_drc.py --antenna_only exited {status} and wrote no report {report}, see {log}")
+    counts = rule_counts(report)
+    absent = [name for name in ANTENNA if name not in counts]
+    if absent:
+        raise Failure(f"{report}: the antenna rules {', '.join(absent)} did not run")
+    return counts
+
+
 def run_folder(out, top, date):
     stamp = date.strftime("%Y%m%d_%H%M%S")
     folder = Path(out) / f"{top}_{stamp}"
@@ -218,17 +249,24 @@ def tools(kit):
 
 def write_report(path, result):
     counts = result["counts"]
+    antenna = result["antenna"]
     shown = list(dict.fromkeys(result["rules"]["density"] + list(LATCH_UP) + [name for name, count in counts.items() if count]))
-    total = sum(counts.values())
+    total = sum(counts.values()) + sum(antenna.values())
     merged = result["merged"]
     taken = f" with {len(merged)} empty cells taken from {result['cells']}" if merged else ""
-    verdict = "It passed." if result["passed"] else f"It failed with {total} violations."
+    if result["passed"]:
+        verdict = "It passed."
+    elif total:
+        verdict = f"It failed with {total} violations."
+    else:
+        verdict = "It failed, because run_drc.py exited with an error."
     lines = [
         "# Shuttle check",
         "",
         f"The shuttle check read {result['block']} (top cell {result['top']}){taken}, added the kit's Activ, "
         "GatPoly, metal and TopMetal fill with its filler.py, and ran the kit's run_drc.py on the filled "
-        f"layout with its main, density and maximal decks on one thread. {verdict}",
+        "layout on one thread, once with its main, density and maximal decks and once with its antenna "
+        f"deck alone. {verdict}",
         "",
         "| Rule | Violations |",
         "| --- | ---: |",
@@ -237,10 +275,21 @@ def write_report(path, result):
         f"The table lists every density rule, the latch-up rules and every rule with a violation. The other "
         f"{len(set(counts) - set(shown))} rules of the report have none.",
         "",
+        "## Antenna rules",
+        "",
+        "The antenna deck's log has no completion line, so the check requires each of the "
+        f"{len(ANTENNA)} antenna rules by name in the deck's report. The report holds the {len(antenna)} rules below.",
+        "",
+        "| Rule | Violations |",
+        "| --- | ---: |",
+        *[f"| {name} | {count} |" for name, count in antenna.items()],
+        "",
         "## Run",
         "",
         f"We ran `{result['command']}` on {result['date']}, in {result['folder']}. The fill took "
-        f"{result['fill_time']:.0f} s and the DRC {result['drc_time']:.0f} s.",
+        f"{result['fill_time']:.0f} s. The run of the main, density and maximal decks took "
+        f"{result['drc_time']:.0f} s and exited {result['drc_status']}, and the antenna run took "
+        f"{result['antenna_time']:.0f} s and exited {result['antenna_status']}.",
         "",
     ]
     Path(path).write_text("\n".join(lines))
@@ -271,18 +320,16 @@ def check(args):
     print(f"fill in {fill_time:.1f} s{', inside a temporary EdgeSeal frame' if framed else ''}: "
           + ", ".join(f"{name} {count}" for name, count in shapes.items()))
 
-    # DRC
+    # main, density and maximal decks
+    # run_drc.py hands --density_thr to every deck as its thread count, the antenna deck's too.
+    options = [f"--path={filled}", f"--topcell={top_name}", "--mp=1", "--density_thr=1"]
     drc_folder = folder / "drc"
-    command = [python, str(kit / RUN_DRC), f"--path={filled}", f"--run_dir={drc_folder}",
-               f"--topcell={top_name}", "--mp=1", "--density_thr=1"]
-    start = time.monotonic()
-    with open(folder / "drc.log", "w") as output:
-        run = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT)
-    drc_time = time.monotonic() - start
-    print(f"run_drc.py exited {run.returncode} in {drc_time:.1f} s on 1 thread, log {folder / 'drc.log'}")
+    drc_log = folder / "drc.log"
+    drc_status, drc_time = run_drc(python, kit, [*options, f"--run_dir={drc_folder}"], drc_log)
+    print(f"run_drc.py exited {drc_status} in {drc_time:.1f} s on 1 thread, log {drc_log}")
     report = drc_folder / f"{filled.stem}_{top_name}_full.lyrdb"
-    if not report.is_file() and run.returncode != 0:
-        raise Failure(f"run_drc.py exited {run.returncode} and wrote no report {report}, see {folder / 'drc.log'}")
+    if not report.is_file() and drc_status != 0:
+        raise Failure(f"run_drc.py exited {drc_status} and wrote no report {report}, see {drc_log}")
     counts = rule_counts(report)
     absent = [name for name in LATCH_UP if name not in counts]
     if absent:
@@ -290,28 +337,40 @@ def check(args):
     rules = deck_rules(drc_folder, filled.stem, top_name)
     for name in rules["density"]:
         counts.setdefault(name, 0)
-    for name, count in counts.items():
+
+    # antenna deck
+    antenna_folder = folder / "antenna"
+    antenna_log = folder / "antenna.log"
+    antenna_status, antenna_time = run_drc(
+        python, kit, [*options, f"--run_dir={antenna_folder}", "--antenna_only"], antenna_log)
+    print(f"run_drc.py --antenna_only exited {antenna_status} in {antenna_time:.1f} s on 1 thread, log {antenna_log}")
+    antenna = antenna_counts(antenna_folder / f"{filled.stem}_{top_name}_antenna.lyrdb", antenna_status, antenna_log)
+    for name, count in [*counts.items(), *antenna.items()]:
         print(f"{name:<28} {count}")
 
-    violated = [name for name, count in counts.items() if count]
+    violated = [(name, count) for name, count in [*counts.items(), *antenna.items()] if count]
     result = {
         "block": args.block, "top": top_name, "cells": args.cells, "merged": merged, "folder": folder,
-        "counts": counts, "rules": rules, "passed": not violated and run.returncode == 0,
-        "fill_time": fill_time, "drc_time": drc_time,
+        "counts": counts, "antenna": antenna, "rules": rules,
+        "passed": not violated and drc_status == 0 and antenna_status == 0,
+        "fill_time": fill_time, "drc_time": drc_time, "antenna_time": antenna_time,
+        "drc_status": drc_status, "antenna_status": antenna_status,
         "command": shlex.join([Path(sys.executable).name, *sys.argv]),
         "date": date.strftime("%Y-%m-%d at %H:%M UTC"),
     }
     if args.report:
         write_report(args.report, result)
     if violated:
-        raise Failure("rules violated: " + ", ".join(f"{name} ({counts[name]})" for name in violated))
-    if run.returncode != 0:
-        raise Failure(f"run_drc.py exited {run.returncode} although its report has no violation")
-    return len(counts)
+        raise Failure("rules violated: " + ", ".join(f"{name} ({count})" for name, count in violated))
+    if drc_status != 0:
+        raise Failure(f"run_drc.py exited {drc_status} although its report has no violation")
+    if antenna_status != 0:
+        raise Failure(f"run_drc.py --antenna_only exited {antenna_status} although its report has no violation")
+    return len(counts) + len(antenna)
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(description="Fill the block with the kit's filler and run the kit's DRC on it")
+    parser = argparse.ArgumentParser(description="Fill the block with the kit's filler and run the kit's DRC and antenna rules on it")
     parser.add_argument("block", nargs="?", default="build/block/6_final.gds")
     parser.add_argument("--top", help="top cell, needed only when the GDS has more than one")
     parser.add_argument("--cells", default="build/gds", help="folder of CELL.gds for cells empty in the block")

@@ -6,11 +6,11 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 
 | command | what it does |
 |---|---|
-| `make` | builds every view of the cells in the Makefile's CELLS, which are those of signoff/ectal.toml, one make job a cell (`make -j` builds them side by side), runs our own checks of the built cells (`make checks`), builds the block, and then runs `signoff run signoff/ectal.toml` |
+| `make` | builds every view of the cells in the Makefile's CELLS, which are those of signoff/ectal.toml, one make job a cell (`make -j` builds them side by side), runs our own checks of the built cells (`make checks`), builds the block, and then runs `signoff run signoff/ectal.toml` and, beside it, `make shuttle` |
 | `make characterise` | has signoff extract every built cell (build/extracted), then characterises them at the corners of the specification into build/lib/CORNER/CELL.lib and build/verilog/CELL.v, on one ngspice worker a core |
 | `make block` | writes our OpenROAD-flow-scripts platform to build/platform/ectal and places and routes the demonstration block (doc/block.md) into build/block |
 | `make block-timing` | prints OpenSTA's setup and hold at every endpoint of the routed block, at tt and ss |
-| `make shuttle` | adds the kit's fill to the routed block and runs the kit's DRC with its density rules, in a new folder under build/shuttle; `SHUTTLE_FLAGS="--report doc/shuttle.md"` writes the report |
+| `make shuttle` | adds the kit's fill to the routed block and runs the kit's DRC with its density and antenna rules, in a new folder under build/shuttle, and prints its output when it ends (kept in build/shuttle/shuttle.log); `SHUTTLE_FLAGS="--report doc/shuttle.md"` writes the report |
 | `make checks` | `make layout-check`, `make report-check`, `make lef-check`, `make verilog-check` and `make block-check`, which judge the built cells and the block before sign-off and fail on their own |
 | `make layout-check` | judges the layout figures against the layout rows of the specification, in place of signoff's spec items that it cannot run yet (signoff/pending) |
 | `make report-check` | judges each cell's build report (build/report/CELL.json) against its GDS, the layout bench and the figures of tests/cases/reports.toml |

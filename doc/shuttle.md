@@ -1,6 +1,6 @@
 # Shuttle check
 
-The shuttle check read build/block/6_final.gds (top cell ectal_demo), added the kit's Activ, GatPoly, metal and TopMetal fill with its filler.py, and ran the kit's run_drc.py on the filled layout with its main, density and maximal decks on one thread. It passed.
+The shuttle check read build/block/6_final.gds (top cell ectal_demo), added the kit's Activ, GatPoly, metal and TopMetal fill with its filler.py, and ran the kit's run_drc.py on the filled layout on one thread, once with its main, density and maximal decks and once with its antenna deck alone. It passed.
 
 | Rule | Violations |
 | --- | ---: |
@@ -46,6 +46,44 @@ The shuttle check read build/block/6_final.gds (top cell ectal_demo), added the 
 
 The table lists every density rule, the latch-up rules and every rule with a violation. The other 860 rules of the report have none.
 
+## Antenna rules
+
+The antenna deck's log has no completion line, so the check requires each of the 31 antenna rules by name in the deck's report. The report holds the 31 rules below.
+
+| Rule | Violations |
+| --- | ---: |
+| Ant.a | 0 |
+| Ant.c | 0 |
+| Ant.b_Metal1 | 0 |
+| Ant.e_Metal1 | 0 |
+| Ant.b_Metal2 | 0 |
+| Ant.e_Metal2 | 0 |
+| Ant.b_Metal3 | 0 |
+| Ant.e_Metal3 | 0 |
+| Ant.b_Metal4 | 0 |
+| Ant.e_Metal4 | 0 |
+| Ant.b_Metal5 | 0 |
+| Ant.e_Metal5 | 0 |
+| Ant.b_TopMetal1 | 0 |
+| Ant.e_TopMetal1 | 0 |
+| Ant.b_TopMetal2 | 0 |
+| Ant.e_TopMetal2 | 0 |
+| Ant.d_Via1 | 0 |
+| Ant.f_Via1 | 0 |
+| Ant.d_Via2 | 0 |
+| Ant.f_Via2 | 0 |
+| Ant.d_Via3 | 0 |
+| Ant.f_Via3 | 0 |
+| Ant.d_Via4 | 0 |
+| Ant.f_Via4 | 0 |
+| Ant.d_TopVia1 | 0 |
+| Ant.f_TopVia1 | 0 |
+| Ant.d_TopVia2 | 0 |
+| Ant.f_TopVia2 | 0 |
+| Ant.g | 0 |
+| Ant.h | 0 |
+| Ant.i | 0 |
+
 ## Run
 
-We ran `python3 scripts/shuttle.py build/block/6_final.gds --report doc/shuttle.md` on 2026-12-20 at 22:10 UTC, in build/shuttle/ectal_demo_20261220_221013. The fill took 3 s and the DRC 40 s.
+We ran `python3 scripts/shuttle.py build/block/6_final.gds --cells /work/baseline/build/gds --report doc/shuttle.md` on 2026-12-21 at 01:40 UTC, in build/shuttle/ectal_demo_20261221_014023. The fill took 7 s. The run of the main, density and maximal decks took 79 s and exited 0, and the antenna run took 8 s and exited 0.
