@@ -1,5 +1,5 @@
 # Ectal build: layouts, views, our own checks and sign-off
-PYTHON := .venv/bin/python
+VENV := .venv/requirements.installed
 ECTAL := target/release/ectal
 # Cells in the sign-off configuration
 CELLS := ectal_buf_2 ectal_dice_1 ectal_fill_1 ectal_inv_1 ectal_tap
@@ -14,10 +14,11 @@ BLOCK_RESULTS := build/block/work/results/ectal/ectal_demo/base
 # The shuttle check reads only the final GDS, so make -j runs it beside signoff
 all: signoff shuttle
 
-$(PYTHON): solver/requirements.txt
+# Stamped beside the environment, because .venv/bin/python links to the system's interpreter and touching it would date that
+$(VENV): solver/requirements.txt
 	/usr/bin/python3 -m venv .venv
 	.venv/bin/pip install --quiet --require-virtualenv -r solver/requirements.txt
-	touch $(PYTHON)
+	touch $(VENV)
 
 $(ECTAL): Cargo.toml Cargo.lock $(wildcard src/*.rs)
 	cargo build --release --locked
@@ -26,13 +27,13 @@ build/lef/ectal_site.lef: $(ECTAL) template/ectal12t.toml
 	$(ECTAL) template
 
 # One job a cell, so that make -j builds the cells side by side with one solver worker each
-build/gds/%.gds: cells/%.cdl cells/%.toml template/ectal12t.toml $(ECTAL) $(PYTHON)
+build/gds/%.gds: cells/%.cdl cells/%.toml template/ectal12t.toml $(ECTAL) $(VENV)
 	$(ECTAL) build $*
 
 layouts: $(GDS) build/lef/ectal_site.lef
 
 # Placement alone, whose report the drawn-spacing check of the placer faults reads
-place: $(ECTAL) $(PYTHON)
+place: $(ECTAL) $(VENV)
 	$(ECTAL) place $(CELLS)
 
 # The netlists that every characterisation run and signoff's own re-simulation read.
@@ -96,12 +97,12 @@ checks: layout-check report-check lef-check verilog-check block-check
 signoff: checks characterise block
 	signoff run signoff/ectal.toml
 
-test: $(PYTHON)
+test: $(VENV)
 	cargo test --release --locked
 	python3 -m unittest discover --start-directory tests --pattern 'test_*.py'
 
 # The generator's 42-device benchmark, which is no library cell and does not gate CI
-bench-generator: $(ECTAL) $(PYTHON)
+bench-generator: $(ECTAL) $(VENV)
 	$(ECTAL) build --from tests/cases isodice_uniform
 
 # Renew the committed views from the last build

@@ -101,6 +101,10 @@ export SKIP_BUFFER_REMOVAL = 1
 export PRE_GLOBAL_PLACE_TCL = $(PLATFORM_DIR)/keep_designed.tcl
 export POST_GLOBAL_PLACE_TCL = $(PLATFORM_DIR)/release_designed.tcl
 export PRE_CTS_TCL = $(PLATFORM_DIR)/before_cts.tcl
+# repair_antennas inserts a CLASS CORE ANTENNACELL, which our library lacks, so the flow's repair
+# could only rerun the detailed router; check_antennas still writes its report after routing
+export SKIP_ANTENNA_REPAIR = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT = 1
 """
 
 

@@ -61,6 +61,12 @@ class Platform(unittest.TestCase):
         self.assertIn("setDoNotTouch 1", (self.out / "keep_designed.tcl").read_text())
         self.assertIn("proc repair_clock_inverters", (self.out / "before_cts.tcl").read_text())
 
+    def test_antenna_repair_off_for_want_of_an_antenna_cell(self):
+        self.build()
+        config = (self.out / "config.mk").read_text()
+        self.assertIn("export SKIP_ANTENNA_REPAIR = 1\n", config)
+        self.assertIn("export SKIP_ANTENNA_REPAIR_POST_DRT = 1\n", config)
+
     def test_tap_distance_from_the_widest_cell(self):
         self.build()
         self.assertIn("tapcell -distance 10.56 -tapcell_master ectal_tap", (self.out / "tapcell.tcl").read_text())

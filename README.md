@@ -25,6 +25,19 @@ Ectal is a small library of upset-hardened latches for IHP SG13G2, drawn on our 
 
 `make views` copies the LEF, Liberty and Verilog files of the last build into lef/, lib/ and verilog/, where they are committed. signoff compares the committed views with the rebuilt ones.
 
+## Using the views
+
+The committed views are ready for a digital flow: LEF in lef/, with the site in lef/ectal_site.lef, Liberty in lib/tt and lib/ss, and Verilog models in verilog/.
+
+| tool | how it reads our views |
+|---|---|
+| OpenROAD | reads the kit's technology LEF, then lef/ectal_site.lef and the cell LEF files as they stand. Input pins state ANTENNAGATEAREA and output pins ANTENNADIFFAREA, so check_antennas counts our gates and drains. The library has no antenna diode cell, so repair_antennas has nothing to insert, and our flow platform turns it off |
+| OpenSTA | reads the Liberty files of a corner as they stand |
+| Yosys | reads the models with `read_verilog -specify`, and `dfflibmap -liberty lib/tt/ectal_dice_1.lib` maps RTL latches onto ectal_dice_1 |
+| Icarus Verilog | simulates the models with `iverilog -gspecify` |
+
+Icarus needs care with timing. The models' delays apply at 1 ps whatever the testbench's unit, but `$time` and `#` delays in a testbench follow its own unit, so in a testbench in nanoseconds an edge 104 ps after another reads as the same nanosecond. Icarus parses `$setuphold` and `$hold` but checks neither, so no setup, hold or pulse-width violation is reported. Measure with `$realtime`, or give the testbench `timescale 1ps/1ps`. In a routed block the clock tree and the latch together can bring new data more than a nanosecond after the clock edge, so sample well after the edge, not 1 ns after it.
+
 ## Tools
 
 The build needs Rust (cargo), Python 3 with venv and the klayout module, OpenROAD, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, with the KLayout, Magic, Netgen and ngspice that it calls. The Makefile makes the virtual environment `.venv` with the pinned ortools of `solver/requirements.txt`.
