@@ -36,7 +36,7 @@ The committed views are ready for a digital flow: LEF in lef/, with the site in 
 | Yosys | reads the models with `read_verilog -specify`, and `dfflibmap -liberty lib/tt/ectal_dice_1.lib` maps RTL latches onto ectal_dice_1 |
 | Icarus Verilog | simulates the models with `iverilog -gspecify` |
 
-Icarus needs care with timing. The models' delays apply at 1 ps whatever the testbench's unit, but `$time` and `#` delays in a testbench follow its own unit, so in a testbench in nanoseconds an edge 104 ps after another reads as the same nanosecond. Icarus parses `$setuphold` and `$hold` but checks neither, so no setup, hold or pulse-width violation is reported. Measure with `$realtime`, or give the testbench `timescale 1ps/1ps`. In a routed block the clock tree and the latch together can bring new data more than a nanosecond after the clock edge, so sample well after the edge, not 1 ns after it.
+Icarus needs care with timing. The models' delays apply at 1 ps whatever the testbench's unit, but `$time` and `#` delays in a testbench follow its own unit, so in a testbench in nanoseconds `$time` shows a cell's output edge at the nanosecond of the input edge that caused it. Icarus parses `$setuphold` and `$hold` but checks neither, so no setup, hold or pulse-width violation is reported. Measure with `$realtime`, or give the testbench `timescale 1ps/1ps`. In a routed block the clock tree and the latch together can bring new data more than a nanosecond after the clock edge, so sample well after the edge, not 1 ns after it.
 
 ## Tools
 
