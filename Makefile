@@ -53,11 +53,12 @@ characterise: $(VIEWS)
 $(PLATFORM)/config.mk: scripts/make_platform.py template/ectal12t.toml lef/ectal_site.lef $(GDS) $(CELLS:%=lef/%.lef) $(CELLS:%=lib/tt/%.lib) $(CELLS:%=lib/ss/%.lib)
 	python3 scripts/make_platform.py --out $(PLATFORM) $(CELLS)
 
-# The demonstration block, placed and routed from scratch to its final GDS and database
+# The demonstration block, placed and routed from scratch to its final GDS and database.
+# Run the flow's Makefile one job at a time, because under make -j it finds no rule for 2_1_floorplan.sdc.
 build/block/6_final.gds build/block/6_final.odb &: $(PLATFORM)/config.mk block/ectal_demo.v block/constraint.sdc block/config.mk
 	rm -rf build/block/work
 	mkdir -p build/block
-	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/work ECTAL_ROOT=$(CURDIR) > build/block/flow.log 2>&1 || (tail -40 build/block/flow.log; exit 1)
+	$(MAKE) -j1 -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/build/block/work ECTAL_ROOT=$(CURDIR) > build/block/flow.log 2>&1 || (tail -40 build/block/flow.log; exit 1)
 	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.odb build/block/
 
 block: build/block/6_final.gds

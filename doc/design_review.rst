@@ -1,7 +1,7 @@
 Design review
 =============
 
-Ectal's latches keep their state in DICE and Iso-DICE storage, and the Rust core lays every cell out from its hand-written netlist on our 12-track template. Two reviews of the plan in "Ectal architecture" came before any latch was built, and a third after the DICE latch. This page is our record of them, with the test or run that covers each finding and where it stands.
+Ectal's latches keep their state in DICE and Iso-DICE storage, and the Rust core lays every cell out from its hand-written netlist on our 12-track template. Two reviews of the plan in "Ectal architecture" came before any latch was built, a third after the DICE latch, and a fifth after probes of the Iso-DICE on 14 tracks. This page is our record of them, with the test or run that covers each finding and where it stands.
 
 So far we build the layout path, the DICE latch ectal_dice_1, three simple cells (ectal_inv_1, ectal_tap and ectal_fill_1) and the layout bench. Where a covering test belongs to a part that is not built yet, an ``unbuilt:`` row stands in signoff/pending until that part lands, and the part's description carries the rule given here.
 
@@ -223,3 +223,49 @@ The DICE landed, and a probe of the generator on a 42-device Iso-DICE netlist di
      - high
      - ``make`` runs ``make layout-check``, the report check and ``make lef-check`` after the layouts and before ``signoff run``. Each cell's report carries the digest of its GDS, and a missing, foreign or stale report fails.
      - The Makefile's ``signoff`` target, which needs all three checks, and tests/test_report_check.py (a missing report, a report of another cell, a digest of another GDS, a placement report given as a whole build, each width solve not OPTIMAL, the bench 0.1 nm past the grid on either side, and one site off the expected width on either side).
+
+Fifth review
+------------
+
+Probes drew the Iso-DICE on 14 tracks and found two faults of the router's clean-up, no antenna data in our LEF and no antenna rules in the shuttle check. "Ectal architecture" then added antenna data, the kit's antenna deck, a worker limit for the ngspice pool and a note on simulating the models, and one reviewer read the change. The fourth review's findings (R24 to R28) belong to the move to 14 tracks and are recorded with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 16 26 7 24 23
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or why none
+     - covered by
+   * - R29
+     - The antenna deck cannot be judged like the others.
+     - Its log has no completion line, and it names only five of its 31 rules as "Executing rule", so a check on the log fails every real run or passes a report with none of the metal and via ratios.
+     - medium
+     - The shuttle check requires each of the 31 Ant rules by name in the antenna report, and judges that the deck finished from that report and run_drc.py's exit status.
+     - Built. tests/test_shuttle.py: a report with Ant.a and Ant.c but no Ant.b_Metal2 fails, so does one with an antenna violation, a missing or garbled report and a non-zero exit, and a stub log with no completion line passes. doc/shuttle.md lists the 31 rules on the demonstration block.
+   * - R30
+     - Antenna data cannot make the flow repair anything.
+     - ORFS's repair_antennas looks for a CLASS CORE ANTENNACELL, finds none in our library, and detailed routing reruns on every violation without mending it.
+     - low
+     - The LEF states ANTENNAGATEAREA and ANTENNADIFFAREA for check_antennas and users' flows, the platform turns the flow's antenna repair off, and the kit's antenna deck in the shuttle check is the guard.
+     - Built. The writer's unit tests (ectal_inv_1's devices give 0.2418 um2 of gate and 0.6324 um2 of drain, worked out by hand), ``make lef-check``, tests/test_make_platform.py, and check_antennas' count in doc/block.md.
+   * - R31
+     - The 2-core budget left out the shuttle step.
+     - ``make shuttle`` ran alone after signoff on one thread, and a fourth deck lengthens it.
+     - low
+     - The shuttle check runs beside signoff in the same ``make -j``, since both only read the final GDS.
+     - The Makefile's ``all`` target and the CI step times.
+   * - R32
+     - ECTAL_JOBS would not reach the benches that signoff starts.
+     - signoff runs ``target/release/ectal bench seu ...`` from fixed command lines, so a pool sized by the cores takes every core.
+     - medium
+     - The pool takes ``--jobs N``, else ECTAL_JOBS, else the cores, and the benches inherit ECTAL_JOBS.
+     - Built. Unit tests of the Rust core: ECTAL_JOBS=1 runs every job on one thread, ``--jobs`` wins over ECTAL_JOBS, and ``--jobs 0``, a garbled ``--jobs`` and a garbled ECTAL_JOBS each fail named.
+   * - R33
+     - The plan's Icarus note was wrong.
+     - Icarus applies the models' delays at 1 ps whatever the testbench's unit, and only ``$time`` and ``#`` delays follow it. It parses ``$setuphold`` and ``$hold`` without checking them.
+     - low
+     - The README's section on using the views says so, and tells users to measure with ``$realtime`` or give the testbench a 1 ps unit.
+     - The README.

@@ -12,11 +12,13 @@ The tap step places ectal_tap every 22 sites in the first and last rows and ever
 
 The flow keeps every instance of the netlist. ORFS removes all buffers before global placement, so the platform marks the netlist's instances dont_touch for that stage and releases them after it. It also turns off the buffer removal of the timing repairs and leaves out the step that clones each clock inverter next to its loads and deletes the designed one. The flow still adds its own buffers, and `make block-check` fails when an instance of the netlist is missing from the final database.
 
+Our LEF states the gate area of every input pin and the drain area of every output pin, so OpenROAD's check_antennas judges the block's wires against our gates. The flow's antenna repair inserts a CLASS CORE ANTENNACELL, and our library has none, so the platform turns that repair off (SKIP_ANTENNA_REPAIR and SKIP_ANTENNA_REPAIR_POST_DRT). check_antennas still runs after detailed routing, and the kit's antenna deck runs in the shuttle check.
+
 Keeping the designed parts has two visible costs in this block. The clock tree now grows on both sides of the kept clock inverter, and the flow balances the two sides with six delay buffers and one dummy load. Both ports meet a designed instance that is held through global placement, so the flow buffers neither port.
 
 ## Results
 
-The figures come from `make block`, `make block-check`, `make block-timing` and `signoff run signoff/ectal.toml` at the commit that last changed this page.
+The figures come from `make block`, `make block-check`, `make block-timing` and `signoff run signoff/ectal.toml` at the commit that last changed this page. check_antennas' count is the one that the flow prints in build/block/work/logs/ectal/ectal_demo/base/5_2_route.log.
 
 | figure | value |
 |---|---|
@@ -28,6 +30,7 @@ The figures come from `make block`, `make block-check`, `make block-timing` and 
 | worst setup slack, tt and ss | 3.34 ns and 3.42 ns |
 | worst hold slack, tt and ss | 0.57 ns and 0.75 ns |
 | DRC and LVS in signoff's routed check | no violation, LU.a and LU.b among the rules, and 168 devices match |
+| check_antennas after detailed routing | no net and no pin violation |
 
 The cells by type, as `make block-check` counts them in build/block/6_final.odb:
 

@@ -86,4 +86,4 @@ The antenna deck's log has no completion line, so the check requires each of the
 
 ## Run
 
-We ran `python3 scripts/shuttle.py build/block/6_final.gds --cells /work/baseline/build/gds --report doc/shuttle.md` on 2026-12-21 at 01:40 UTC, in build/shuttle/ectal_demo_20261221_014023. The fill took 7 s. The run of the main, density and maximal decks took 79 s and exited 0, and the antenna run took 8 s and exited 0.
+We ran `python3 scripts/shuttle.py build/block/6_final.gds --report doc/shuttle.md` on 2026-12-21 at 02:12 UTC, in build/shuttle/ectal_demo_20261221_021232. The fill took 7 s. The run of the main, density and maximal decks took 79 s and exited 0, and the antenna run took 7 s and exited 0.
