@@ -104,6 +104,8 @@ ip joins the drain of mp0 to the sources of mp1 and mp2, and in joins the drain 
 
 The in junction is a single-node upset path of this topology, and it fails the 20 fC target at tt. With D = 0, mn1 is off and in floats at about 0.3 V at either corner while q0 and q2 hold 1. A strike that lowers in below ground turns on mn0 and mn2, whose gates sit at CLK = 0, and they pull q0 and q2 down together, which is the two-node case from one junction. This upsets the latch at 18.6 fC at tt and 55.9 fC at ss. The specification does not count ip and in as storage nodes, so this figure is no pass mark, but the datasheet and the layout review should carry it. Sizing does not cure it. In exploratory runs with the input clocked inverter at 0.40, 0.50 and 0.74 um, the tt figure rose only to 19.3, 20.0 and 22.0 fC while the ss figure fell to 36.8, 29.8 and 26.3 fC. At the uniform widths it was 38.4 fC at tt. We kept the topology as it is.
 
+The cell's own clock nets are a single-node upset path too. A strike that lowers CLKB of the closed latch while D differs from the stored value turns on both halves of the input clocked inverter and writes D into q0 and q2 together, and it fails the 20 fC target at tt and ss after extraction. CLK and CLKB are not storage nodes, so this is no pass mark, and the seu benches do not strike them.
+
 The ip junction needs over 140 fC at either corner and in raised never upsets, so neither is a concern at these widths.
 
 ## Other widths tried

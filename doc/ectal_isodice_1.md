@@ -103,6 +103,8 @@ Charges are in fC, "above 200" means that 200 fC did not upset, and voltages are
 
 Every requirement is met at both corners. The limit is q1 at ss, 0.4 fC above 24 fC at both stored values, so these widths leave almost no margin beyond the 24 fC that extraction is to take. q1 moves by up to 125 mV at the opening edge, while the w3 and w4 feedback still fights the isolation devices, but Q stays within 0.4 mV, and no requirement is set on q1 at that edge.
 
+CLKB is the same single-node path in this schematic, and a strike that lowers it while D differs from the stored value fails the 20 fC target at tt and ss.
+
 ### isodice_floating at tt
 
 | figure | run | stored 1 | stored 0 | both values |
